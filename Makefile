@@ -1,0 +1,113 @@
+# ============================================================================
+# Makefile    Builds, benches and checks of geopixelfront
+# ============================================================================
+
+PYTHON     ?= python3
+VENV       := build/venv
+VPY        := $(VENV)/bin/python
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+SIGNOFF    ?= signoff
+CONFIG     := signoff/geopixelfront.toml
+
+RTL        := rtl/gpf_logic.sv
+WRAPPER    := benches/gpf_logic_cosim.sv
+LOGIC_TB   := tests/logic/gpf_logic_tb.sv
+
+# d_cosim images used by the transistor benches, as INJECTIONS_sSETTLE
+COSIM_SETS := 1_s4
+COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vvp)
+
+# testbench parameter sets, as INJECTIONS_sSETTLE
+TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
+TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
+
+.PHONY: all logic venv test test-python test-logic test-blocks spread signoff check pending clean
+
+all: logic venv build/plots/case1_tt.png
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+
+logic: $(COSIM_VVPS)
+
+build/logic:
+	mkdir -p $@
+
+# -P sets the wrapper's parameters, one image per set
+build/logic/gpf_logic_cosim_i%.vvp: $(RTL) $(WRAPPER) | build/logic
+	$(IVERILOG) -g2012 -Wall -s gpf_logic_cosim \
+	  -Pgpf_logic_cosim.INJECTIONS=$(word 1,$(subst _s, ,$*)) \
+	  -Pgpf_logic_cosim.SETTLE=$(word 2,$(subst _s, ,$*)) \
+	  -o $@ $(RTL) $(WRAPPER)
+
+build/logic/gpf_logic_tb_i%.vvp: $(RTL) $(LOGIC_TB) | build/logic
+	$(IVERILOG) -g2012 -Wall -s gpf_logic_tb \
+	  -Pgpf_logic_tb.INJECTIONS=$(word 1,$(subst _s, ,$*)) \
+	  -Pgpf_logic_tb.SETTLE=$(word 2,$(subst _s, ,$*)) \
+	  -o $@ $(RTL) $(LOGIC_TB)
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Case 1 on the channel at typical
+# ----------------------------------------------------------------------------
+
+build/plots/case1_tt.png: logic venv $(wildcard blocks/*.sp) benches/hits.sp
+	mkdir -p build/plots
+	$(SIGNOFF) sim $(CONFIG) hits --corner tt --out build/case1
+	$(VPY) tools/plot_case1.py build/case1/spec/hits/tt $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: test-python test-logic test-blocks
+
+test-python: venv
+	$(VPY) -m pytest -q tests
+
+test-logic: $(TB_VVPS)
+	@status=0; for image in $(TB_VVPS); do $(VVP) -n $$image || status=1; done; exit $$status
+
+# comparator on a falling ramp at ff_hot, and the trim sign (code 16 above code 15)
+BLOCKS     := tests/blocks/blocks.toml
+JUDGE      := $(VPY) -m geopixelfront.judge
+
+test-blocks: venv
+	$(SIGNOFF) sim $(BLOCKS) comparator_ramp --corner ff_hot --out build/blocks/comparator_ramp
+	PYTHONPATH=src $(JUDGE) build/blocks/comparator_ramp/spec/comparator_ramp/ff_hot/run.log recovery_ns max 25
+	$(SIGNOFF) sim $(BLOCKS) trim_sign --corner tt --out build/blocks/trim_sign
+	PYTHONPATH=src $(JUDGE) build/blocks/trim_sign/spec/trim_sign/tt/run.log step16_e min 0
+
+# static threshold of 32 fixed-seed mismatch samples at each corner, outside CI
+spread: venv
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(BLOCKS) offset --corner $$corner --samples 32 --out build/blocks/offset_$$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: logic venv
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: logic venv test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* hits: injection scale, start-up trim, then case 1 from the sensor
+* ============================================================================
+* hits.sp    Case 1 on the whole channel after the start-up trim
+* ============================================================================
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/blocks/gpf_core.sp
+.include $ROOT/blocks/gpf_channel.sp
+.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/channel_sensor.inc
+.include $ROOT/benches/channel_logic.inc
+.include $ROOT/benches/channel_run.inc
+
+* ----------------------------------------------------------------------------
+* Case 1
+* ----------------------------------------------------------------------------
+.param t_case    = 13.5u
+.param t_end     = 15.0u
+.param q_first   = 4000
+.param q_second  = 1500
+
+* trim charge from the end of the scale runs on
+Vcharge_bench charge_bench 0 pwl(0 0 {t_scale_end} 0 {t_scale_end + 1n} {q_trim/1000})
+Vrequest_bench request_bench 0 dc 0
+
+Icase       in 0 pwl(0 0
++ {t_case} 0 {t_case + 0.5n} {q_first*electron/1.5n} {t_case + 1.5n} {q_first*electron/1.5n} {t_case + 2n} 0
++ {t_case + period} 0 {t_case + period + 0.5n} {q_second*electron/1.5n}
++ {t_case + period + 1.5n} {q_second*electron/1.5n} {t_case + period + 2n} 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_a) v(comp_a) v(hit_a) v(done_a) v(strobe_a) v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
++ v(xdut.xcore.xcsa.amp) v(xdut.outp) v(xdut.outn) v(vlow) v(vhigh)
+stop when time = 2.9u
+tran 0.5n 15.0u
+.endc
+
+.include $ROOT/benches/scale_control.inc
+
+.control
+resume
+wrdata hits.txt v(clk_a) v(comp_a) v(hit_a) v(done_a) v(strobe_a) v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
++ v(xdut.xcore.xcsa.amp) v(xdut.outp) v(xdut.outn)
+.endc
+.end

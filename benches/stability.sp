@@ -1,0 +1,53 @@
+* stability: CSA loop broken at fb by Tian's method
+* ============================================================================
+* stability.sp    Loop gain of the charge amplifier, Tian's two runs
+* ============================================================================
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/benches/channel_bench.inc
+.param cdet = 150f
+
+* ----------------------------------------------------------------------------
+* Amplifier with its loads, loop broken between fb and in
+* ----------------------------------------------------------------------------
+Xcsa        in fb out ref vref vth ibias_csa ifeedback vdda 0 gpf_csa
+Xinjector   in strobe vhigh vlow vddd 0 gpf_injector
+Xgain       out ref outp outn ibias_gain vdda 0 gpf_gain_stage
+Xdac        outp outn trim0 trim1 trim2 trim3 trim4 ibias_dac vdda vddd 0 gpf_trim_dac
+Xcomp       outp outn comp ibias_comp vdda 0 gpf_comparator
+Cdetector   in 0 {cdet}
+Dleak       0 in sensor_leakage
+.model sensor_leakage d(is=1n n=1 eg=1e-6 xti=0 cjo=0)
+Vhigh       vhigh_src   0  {vhigh}
+Vlow        vlow_src    0  {vhigh - 0.064}
+Vstrobe     strobe      0  0
+Vtrim0      trim0       0  0
+Vtrim1      trim1       0  0
+Vtrim2      trim2       0  0
+Vtrim3      trim3       0  0
+Vtrim4      trim4       0  {vddd}
+
+* Tian probe: voltage source + at fb, current injected into fb
+Vprobe      fb in dc 0 ac 0
+Iprobe      0 fb dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 1k 10G
+let v1r = real(v(fb))
+let v1i = imag(v(fb))
+let i1r = real(i(vprobe))
+let i1i = imag(i(vprobe))
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1k 10G
+let v2r = real(v(fb))
+let v2i = imag(v(fb))
+let i2r = real(i(vprobe))
+let i2i = imag(i(vprobe))
+wrdata tian.txt ac1.v1r ac1.v1i ac1.i1r ac1.i1i v2r v2i i2r i2i
+.endc
+.end

@@ -1,0 +1,48 @@
+* startup: supplies and references ramp in 1 us, CSA baseline settling
+* ============================================================================
+* startup.sp    Settling of the CSA output after power-up
+* ============================================================================
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/blocks/gpf_core.sp
+.include $ROOT/blocks/gpf_channel.sp
+.include $ROOT/benches/channel_sensor.inc
+
+* ----------------------------------------------------------------------------
+* Ramped supplies and references
+* ----------------------------------------------------------------------------
+.param t_ramp = 1u
+Vdda        vdda        0  pwl(0 0 {t_ramp} {vdd})
+Vddd        vddd        0  pwl(0 0 {t_ramp} {vddd})
+Ibias_csa   ibias_csa   0  pwl(0 0 {t_ramp} 1u)
+Rbias_csa   ibias_csa   0  100meg
+Ibias_gain  ibias_gain  0  pwl(0 0 {t_ramp} 1u)
+Rbias_gain  ibias_gain  0  100meg
+Ibias_comp  ibias_comp  0  pwl(0 0 {t_ramp} {ibias_comp})
+Rbias_comp  ibias_comp  0  100meg
+Ibias_dac   ibias_dac   0  pwl(0 0 {t_ramp} {ibias_dac})
+Rbias_dac   ibias_dac   0  10g
+Ifeedback   vdda        ifeedback  pwl(0 0 {t_ramp} {ifeedback})
+Rfeedback   ifeedback   0  10g
+Vvref       vref_src    0  pwl(0 0 {t_ramp} {vref})
+Rvref       vref_src    vref  1k
+Vvth        vth_src     0  pwl(0 0 {t_ramp} {vref + vth_offset})
+Rvth        vth_src     vth   1k
+Vhigh       vhigh       0  pwl(0 0 {t_ramp} {vhigh})
+Vlow        vlow        0  pwl(0 0 {t_ramp} {vhigh - 0.064})
+
+* ----------------------------------------------------------------------------
+* Channel at mid code, strobe low
+* ----------------------------------------------------------------------------
+Xdut in comp 0 0 0 0 0 trim4 vref vth
++ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
+Rtrim4      vddd        trim4  100
+Ccomp_load  comp        0  5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.out)
+tran 2n 60u uic
+wrdata startup.txt v(xdut.out)
+.endc
+.end

@@ -1,0 +1,181 @@
+// ============================================================================
+// gpf_logic.sv    Hit capture and start-up trim search
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module gpf_logic #(
+  parameter int INJECTIONS = 1,
+  parameter int SETTLE     = 256
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       comp,
+  input  logic       inject_request,
+  output logic       hit,
+  output logic       strobe,
+  output logic [4:0] trim,
+  output logic       trim_done
+);
+
+  // SETTLE = 0 behaves as SETTLE = 1
+  localparam int SETTLE_LAST  = (SETTLE > 1) ? SETTLE - 1 : 0;
+  localparam int SETTLE_WIDTH = (SETTLE_LAST > 0) ? $clog2(SETTLE_LAST + 1) : 1;
+  localparam int COUNT_WIDTH  = (INJECTIONS > 1) ? $clog2(INJECTIONS + 1) : 1;
+  localparam int KEEP_LIMIT   = INJECTIONS / 2;
+
+  // --------------------------------------------------------------------------
+  // Reset synchronizer
+  // --------------------------------------------------------------------------
+
+  // Assertion is asynchronous. Release is moved to a clk edge so that no
+  // counter can leave reset on a partial edge, which puts the first trial
+  // bit at the (SETTLE + 2)th clk edge after rst_n rises.
+  logic reset_stage;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_stage <= 1'b0;
+      reset_n     <= 1'b0;
+    end else begin
+      reset_stage <= 1'b1;
+      reset_n     <= reset_stage;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Hit capture
+  // --------------------------------------------------------------------------
+
+  logic capture;
+  logic acknowledged;
+  logic acknowledge_base;
+
+  // A comp edge sets capture to the opposite of the acknowledged level
+  // instead of toggling it, so a second edge in the same crossing (for
+  // example comparator chatter) cannot cancel the first.
+  always_ff @(posedge comp or negedge reset_n) begin
+    if (!reset_n) capture <= 1'b0;
+    else          capture <= ~acknowledged;
+  end
+
+  // Only the hit flop samples capture. The acknowledged level is rebuilt
+  // from hit, so a late-resolving sample can delay a hit by one crossing
+  // but never lose it or report it twice. A comp edge within a gate delay
+  // of a clk edge may still merge into the hit of that edge.
+  assign acknowledged = acknowledge_base ^ hit;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      hit              <= 1'b0;
+      acknowledge_base <= 1'b0;
+    end else begin
+      hit              <= capture ^ acknowledged;
+      acknowledge_base <= acknowledged;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Trim search
+  // --------------------------------------------------------------------------
+
+  typedef enum logic [2:0] {
+    WAITING,
+    TRIAL,
+    INJECT,
+    RELEASE,
+    DECAY,
+    DECAY_END,
+    FINISHED
+  } phase_t;
+
+  phase_t                  phase;
+  logic [SETTLE_WIDTH-1:0] settle_count;
+  logic [COUNT_WIDTH-1:0]  injection_count;
+  logic [COUNT_WIDTH-1:0]  hit_count;
+  logic [4:0]              trial;
+  logic                    searching;
+  logic                    search_strobe;
+  logic [4:0]              decided;
+
+  // untried bits stay 0, the trial bit is dropped unless most injections hit
+  assign decided = (hit_count > COUNT_WIDTH'(KEEP_LIMIT)) ? trim : (trim & ~trial);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase           <= WAITING;
+      settle_count    <= '0;
+      injection_count <= '0;
+      hit_count       <= '0;
+      trial           <= 5'b10000;
+      trim            <= 5'b00000;
+      searching       <= 1'b0;
+      search_strobe   <= 1'b0;
+      trim_done       <= 1'b0;
+    end else begin
+      case (phase)
+        WAITING: begin
+          if (settle_count == SETTLE_WIDTH'(SETTLE_LAST)) begin
+            trim      <= trial;
+            searching <= 1'b1;
+            phase     <= TRIAL;
+          end else begin
+            settle_count <= settle_count + 1'b1;
+          end
+        end
+
+        TRIAL: begin
+          search_strobe <= 1'b1;
+          phase         <= INJECT;
+        end
+
+        INJECT: begin
+          search_strobe <= 1'b0;
+          phase         <= RELEASE;
+        end
+
+        RELEASE: begin
+          hit_count <= hit_count + hit;
+          phase     <= DECAY;
+        end
+
+        DECAY: begin
+          phase <= DECAY_END;
+        end
+
+        DECAY_END: begin
+          if (injection_count != COUNT_WIDTH'(INJECTIONS - 1)) begin
+            injection_count <= injection_count + 1'b1;
+            search_strobe   <= 1'b1;
+            phase           <= INJECT;
+          end else begin
+            injection_count <= '0;
+            hit_count       <= '0;
+            if (trial[0]) begin
+              trim      <= decided;
+              searching <= 1'b0;
+              trim_done <= 1'b1;
+              phase     <= FINISHED;
+            end else begin
+              trial <= trial >> 1;
+              trim  <= decided | (trial >> 1);
+              phase <= TRIAL;
+            end
+          end
+        end
+
+        default: begin
+          phase <= FINISHED;
+        end
+      endcase
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Strobe ownership
+  // --------------------------------------------------------------------------
+
+  assign strobe = searching ? search_strobe : inject_request;
+
+endmodule

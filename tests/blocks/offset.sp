@@ -1,0 +1,56 @@
+* offset: static threshold of the untrimmed channel, for mismatch samples
+* ============================================================================
+* offset.sp    Static threshold at mid code from a vth sweep
+* ============================================================================
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/blocks/gpf_core.sp
+.include $ROOT/blocks/gpf_channel.sp
+.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/channel_sensor.inc
+
+* ----------------------------------------------------------------------------
+* Channel at code 16, strobe low
+* ----------------------------------------------------------------------------
+.param q_probe = 100
+.param t_probe = 0.4u
+
+Xdut in comp strobe trim0 trim1 trim2 trim3 trim4 vref vth
++ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
+Vhigh       vhigh_src   0  {vhigh}
+Vlow        vlow_src    0  {vhigh - 0.064}
+Vstrobe     strobe      0  0
+Vtrim0      trim0       0  0
+Vtrim1      trim1       0  0
+Vtrim2      trim2       0  0
+Vtrim3      trim3       0  0
+Vtrim4      trim4       0  {vddd}
+Ccomp_load  comp        0  5f
+Iprobe      in 0 pwl(0 0 {t_probe} 0 {t_probe + 0.5n} {q_probe*electron/1.5n}
++                    {t_probe + 1.5n} {q_probe*electron/1.5n} {t_probe + 2n} 0)
+
+.control
+* signal per electron at the comparator input
+tran 0.2n 1u
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran rest find vd at=0.39u
+meas tran peak max vd from=0.4u to=0.8u
+let per_electron = (peak - rest)/100
+
+* comparator input and decision against vth; a lower vth raises vd
+let nominal = v(vth_src)[0]
+let start = nominal - 0.04
+let stop = nominal + 0.001
+let low = nominal - 0.02
+let half = v(vddd)[0]/2
+dc vvth $&start $&stop 0.0002
+let vd = v(xdut.outp) - v(xdut.outn)
+meas dc vth_flip when v(comp)=$&tran1.half cross=1
+meas dc vd_nominal find vd at=$&tran1.nominal
+meas dc vd_low find vd at=$&tran1.low
+let dc_gain = (vd_low - vd_nominal)/0.02
+let threshold_e = (tran1.nominal - vth_flip)*dc_gain/tran1.per_electron
+echo "threshold_e = $&threshold_e"
+echo "dc_gain = $&dc_gain"
+echo "per_electron_uv = $&tran1.per_electron"
+.endc
+.end

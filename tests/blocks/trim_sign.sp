@@ -1,0 +1,53 @@
+* trim_sign: static threshold at trim codes 15 and 16
+* ============================================================================
+* trim_sign.sp    Threshold at code 16 against code 15
+* ============================================================================
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/blocks/gpf_core.sp
+.include $ROOT/blocks/gpf_channel.sp
+.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/channel_sensor.inc
+
+* ----------------------------------------------------------------------------
+* Channel with the code set by sources
+* ----------------------------------------------------------------------------
+.param q_probe = 100
+.param t_probe = 0.4u
+
+Xdut in comp strobe trim0 trim1 trim2 trim3 trim4 vref vth
++ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
+Vhigh       vhigh_src   0  {vhigh}
+Vlow        vlow_src    0  {vhigh - 0.064}
+Vstrobe     strobe      0  0
+Vtrim0      trim0       0  {vddd}
+Vtrim1      trim1       0  {vddd}
+Vtrim2      trim2       0  {vddd}
+Vtrim3      trim3       0  {vddd}
+Vtrim4      trim4       0  0
+Ccomp_load  comp        0  5f
+Iprobe      in 0 pwl(0 0 {t_probe} 0 {t_probe + 0.5n} {q_probe*electron/1.5n}
++                    {t_probe + 1.5n} {q_probe*electron/1.5n} {t_probe + 2n} 0)
+
+.control
+* code 15: signal per electron and the resting comparator input
+tran 0.2n 1u
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran rest15 find vd at=0.39u
+meas tran peak max vd from=0.4u to=0.8u
+let per_electron = (peak - rest15)/100
+
+* code 16
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter @vtrim4[dc] = v(vdda)[0]
+tran 0.2n 1u
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran rest16 find vd at=0.39u
+
+* a higher threshold needs a lower resting level
+let step16_e = (tran1.rest15 - rest16)/tran1.per_electron
+echo "step16_e = $&step16_e"
+.endc
+.end
