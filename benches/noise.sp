@@ -14,17 +14,7 @@
 .param q_probe = 100
 .param t_probe = 0.4u
 
-Xdut in comp strobe trim0 trim1 trim2 trim3 trim4 vref vth
-+ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
-Vhigh       vhigh_src   0  {vhigh}
-Vlow        vlow_src    0  {vhigh - 0.064}
-Vstrobe     strobe      0  0
-Vtrim0      trim0       0  0
-Vtrim1      trim1       0  0
-Vtrim2      trim2       0  0
-Vtrim3      trim3       0  0
-Vtrim4      trim4       0  {vddd}
-Ccomp_load  comp        0  5f
+.include $ROOT/benches/channel_static.inc
 
 * probe charge, small enough to stay linear and below the threshold
 Iprobe      in 0 dc 0 ac 1 pwl(0 0 {t_probe} 0 {t_probe + 0.5n} {q_probe*electron/1.5n}
@@ -40,6 +30,7 @@ let signal_v_per_e = (peak - base)/100
 let peaking_ns = (peak_time - 0.4u)*1e9
 echo "signal_v_per_e = $&signal_v_per_e"
 echo "peaking_ns = $&peaking_ns"
+meas tran csa_rest_v find v(xdut.xcore.xcsa.amp) at=0.39u
 noise v(xdut.outp, xdut.outn) Iprobe dec 20 1k 1G 1
 setplot noise2
 print all

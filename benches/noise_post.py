@@ -18,6 +18,12 @@ GROUPS = {
 }
 
 log = open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log")).read()
+
+# An operating point with the amplifier at a rail gives a meaningless ENC.
+rest = re.findall(r"^csa_rest_v\s*=\s*(\S+)", log, re.M)
+if len(rest) != 1 or not 0.45 < float(rest[0]) < 0.75:
+    sys.exit(f"noise_post: CSA output not at its operating point ({rest})")
+
 total, devices = parse_noise_totals(log)
 found = re.findall(r"^signal_v_per_e\s*=\s*(\S+)\s*$", log, re.M)
 if len(found) != 1:

@@ -115,3 +115,99 @@ runs named in README.md, section 3.
        mismatch is counted in the offset budget. Mismatch samples run at the
        corners.
      - See section 2.
+
+2. Trim range against corners and mismatch (R12)
+================================================
+
+The case held for the plan: with 1.9 nA units the step was about 37 e at
+typical and fell to about 28 e at the high-gain corner, so the range no longer
+held a 3 sigma channel. The first cut uses 2.5 nA units (20 nA reference over
+eight unit devices), and the mismatch samples were run at every corner.
+
+The trim step in electrons hardly moves over the corners, because the signal
+gain and the DAC step both scale with the rppd loads, while the pair's
+transconductance in weak inversion and the DAC current from the bench
+reference change little. The table gives the step, the code that the start-up
+trim chose in the calibration bench, and the static threshold at code 16 of 32
+fixed-seed mismatch samples (``make spread``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Signal (uV/e)
+     - Step (e)
+     - Trimmed code
+     - Mean (e)
+     - Sigma (e)
+     - Range of samples (e)
+   * - tt
+     - 19.7
+     - 48
+     - 16
+     - 955
+     - 174
+     - 603 to 1320
+   * - ss_cold
+     - 21.6
+     - 48
+     - 16
+     - 955
+     - 167
+     - 592 to 1319
+   * - ff_hot
+     - 18.3
+     - 47
+     - 16
+     - 918
+     - 177
+     - 577 to 1288
+
+The start-up trim chose code 16 at every corner. A 3 sigma channel needs 531 e,
+or 11 codes, at ff_hot, so the codes stay within 5 to 28 and the range of
+plus or minus 15.5 codes (about 730 e) keeps some 190 e in hand at each end.
+The static threshold leaves out the comparator's delay, which raises every
+channel by about the same amount, so it is used here for the spread only.
+
+The offset budget below is estimated by hand from the kit's mismatch figures
+and the operating points, referred at 19.7 uV/e at the gain-stage output. It
+adds to 185 e against the 174 e measured at typical. The split tails now have
+their own line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Area per device
+     - Spread (e rms)
+   * - Comparator pair and mirror (2.4 mV at its input)
+     - 3 and 4 um2
+     - 120
+   * - Krummenacher mirror, weak inversion
+     - 1.8 um2
+     - 100
+   * - Gain-stage split tails (0.37 % of 2 uA, 87 % passed)
+     - 72 um2 per tail
+     - 62
+   * - Followers
+     - 40 um2
+     - 40
+   * - Gain-stage loads (rppd)
+     - 180 um2
+     - 39
+   * - Follower sinks
+     - 10 um2
+     - 35
+   * - Krummenacher pair
+     - 50 um2
+     - 35
+   * - Gain-stage pair
+     - 40 um2
+     - 22
+   * - Total
+     -
+     - 185
+
+The two largest lines come from devices kept small for speed (the comparator)
+and for noise (the mirror's induced gate noise), so the trim range carries
+them. The dispersion rows themselves wait for the model.

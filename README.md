@@ -68,11 +68,48 @@ vdda through the block's own diode, so the supply current counts it.
 ## 3. Results
 
 The figures below come from `signoff run signoff/geopixelfront.toml` as CI runs
-it, on the schematic netlists (no layout is extracted yet). The corners are tt
+it (`make check`), on the schematic netlists, because no layout is extracted
+yet. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 70 C,
 passives bcs).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| function_typ, function: case 1 hit bits latched | exactly 2 | 2 | 2 | 2 | schematic, with the logic in d_cosim |
+| hits: case 1 comparator pulses | exactly 2 | 2 | 2 | 2 | schematic, with the logic in d_cosim |
+| enc: ENC (e rms) | at most 120 | 106.9 | 99.6 | 113.4 | schematic core and gain stage, .noise |
+| enc_stretch: ENC at typical (e rms) | at most 80 (stretch) | 106.9, missed | | | schematic |
+| timewalk: edge after 1500 e (ns) | at most 150 | 42.2 | 41.3 | 42.4 | schematic core, after the trim |
+| threshold: after the trim (e) | 940 to 1060 | 985 | 975 | 995 | schematic, staircase in true electrons |
+| injector_cap (fF) | reported | 2.504 | 2.734 | 2.274 | schematic |
+| phase_margin (deg), cdet 50 / 150 / 300 fF | at least 55 | 78.8 / 79.6 / 80.9 | 78.4 / 79.2 / 80.4 | 78.8 / 79.6 / 80.9 | schematic, Tian's method |
+| power (uW) | at most 50 at tt | 45.5 | | | schematic, idle transient |
+| startup: settling to 1 mV (us) | at most 50 | 18.5 | 25.1 | 14.7 | schematic, 1 us ramp |
+| dispersion, agreement, logic and flow rows | | not built | | | |
+
+The benches also print the figures below, which are not rows. The trim code
+is the one the start-up search chose in the calibration bench, and the ENC
+shares are the rms contributions of each device group to the ENC.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trimmed code | 16 | 16 | 16 |
+| injected charge per volt (e/V), measured in the trimming benches | 15599 | 17125 | 14134 |
+| signal at the comparator input (uV/e) and peaking time (ns) | 20.0, 58.9 | 22.0, 56.5 | 18.6, 59.5 |
+| ENC shares (e): input device, rest of amplifier, feedback, leakage, followers, gain stage, other | 50, 29, 69, 22, 25, 39, 27 | 46, 28, 66, 22, 23, 36, 20 | 53, 30, 71, 22, 25, 42, 36 |
+
+The feedback current was moved from the planned 15 nA to 8 nA to bring the
+ENC under its limit at ff_hot (doc/failures.rst, section 5). The comparator
+misses two of its own budgets from the plan, which are not rows: its delay for
+a 500 e step is 13 to 16 ns against 10 ns, and its random offset is 2.4 mV rms
+against 1 mV, which the trim range carries (doc/design_review.rst, section 2).
+Its recovery on a 0.3 mV/ns falling input at ff_hot is 24.9 ns against 25 ns,
+so that block check passes with almost no margin. A 16,000 e hit followed by a
+1500 e hit one crossing later gives one pulse, not two (doc/failures.rst,
+section 8).
+
+`doc/plots/case1_tt.png` is a copy of the plot that `make` writes with
+`tools/plot_case1.py`.
 
 The trimming benches first measure the injected charge per volt against a
 1000 e sensor charge at two step sizes, so thresholds are in true electrons.
