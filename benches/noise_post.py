@@ -8,13 +8,15 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "src"))
 from geopixelfront.judge import printed_figure  # noqa: E402
 from geopixelfront.noise import group_shares, parse_noise_totals  # noqa: E402
 
+# First match wins, so the amplifier group takes every CSA device left over.
 GROUPS = {
     "input": r"xcsa\.xm1\.",
-    "amplifier": r"xcsa\.xm(2|3|4a|4b|pb|pn|nb|rp|rn|rc|cp|cn|cc|su)\.|xcsa\.xrcas\.",
-    "feedback": r"xcsa\.xm(k|kp|kt|kd)\d*\.|xcsa\.xckd",
-    "leakage": r"^dleak",
+    "feedback": r"xcsa\.x(m|c)k\w*\.",
     "followers": r"xcsa\.xm(f|s)[12]\.",
+    "amplifier": r"\.xcsa\.",
+    "leakage": r"^dleak",
     "gain": r"\.xgain\.",
+    "dac": r"\.xdac\.",
 }
 
 log = open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log")).read()

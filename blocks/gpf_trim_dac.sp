@@ -8,7 +8,10 @@
 .subckt gpf_trim_dac_unit outp outn sel selb gate vdda
 
 * unit source
-XMsource  node     gate     vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ area for LSB matching, long l keeps Ids flat
+* Small gate area: the induced gate noise of 31 long sources (1 um by 20 um)
+* reached the gain-stage outputs as 35 e of ENC. At 1.25 um2 a unit matches
+* to about 5 %, so the mid-code step spreads by about 0.3 LSB.
+XMsource  node     gate     vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u  $ weak inversion at 2.5 nA
 
 * steering pair
 XMtop     outp     sel      node  vdda  sg13_lv_pmos  w=0.5u   l=0.5u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ l for low off leakage, small gate load
@@ -22,14 +25,14 @@ XMton     outn     selb     node  vdda  sg13_lv_pmos  w=0.5u   l=0.5u   as=0.17p
 .subckt gpf_trim_dac outp outn trim0 trim1 trim2 trim3 trim4 ibias vdda vddd vssa
 
 * reference diode, 8 units
-XMref0    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ same device as the unit source
-XMref1    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref2    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref3    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref4    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref5    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref6    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMref7    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=1u     l=20u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMref0    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u  $ same device as the unit source
+XMref1    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref2    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref3    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref4    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref5    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref6    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XMref7    ibias    ibias    vdda  vdda  sg13_lv_pmos  w=0.25u  l=5u     as=0.085p ad=0.085p ps=1.18u  pd=1.18u
 
 * bit complements on vddd
 XMninv0   trim0_b  trim0    vssa  vssa  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.1p   ad=0.1p   ps=1.28u  pd=1.28u  $ light load, minimum l leaks least here
