@@ -22,7 +22,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv test test-python test-logic test-blocks spread signoff check pending clean
+.PHONY: all logic venv test test-python test-logic test-blocks test-trim spread leakage signoff check pending clean
 
 all: logic venv build/plots/case1_tt.png
 
@@ -80,21 +80,38 @@ test-python: venv
 test-logic: $(TB_VVPS)
 	@status=0; for image in $(TB_VVPS); do $(VVP) -n $$image || status=1; done; exit $$status
 
-# comparator on a falling ramp at ff_hot, and the trim sign (code 16 above code 15)
+# comparator on a falling ramp at ff_hot, and the trim steps at tt
 BLOCKS     := tests/blocks/blocks.toml
 JUDGE      := $(VPY) -m geopixelfront.judge
 
-test-blocks: venv
+test-blocks: test-trim venv
 	$(SIGNOFF) sim $(BLOCKS) comparator_ramp --corner ff_hot --out build/blocks/comparator_ramp
 	PYTHONPATH=src $(JUDGE) build/blocks/comparator_ramp/spec/comparator_ramp/ff_hot/run.log recovery_ns max 25
+
+# one LSB from code 15 to 16, and each bit against its binary weight
+test-trim: venv
 	$(SIGNOFF) sim $(BLOCKS) trim_sign --corner tt --out build/blocks/trim_sign
-	PYTHONPATH=src $(JUDGE) build/blocks/trim_sign/spec/trim_sign/tt/run.log step16_e min 0
+	PYTHONPATH=src $(JUDGE) build/blocks/trim_sign/spec/trim_sign/tt/run.log step16_e min 30
+	PYTHONPATH=src $(JUDGE) build/blocks/trim_sign/spec/trim_sign/tt/run.log step16_e max 70
+	$(SIGNOFF) sim $(BLOCKS) trim_bits --corner tt --out build/blocks/trim_bits
+	PYTHONPATH=src $(JUDGE) build/blocks/trim_bits/spec/trim_bits/tt/run.log bit_error max 0.25
 
 # static threshold of 32 fixed-seed mismatch samples at each corner, outside CI
 spread: venv
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(BLOCKS) offset --corner $$corner --samples 32 --out build/blocks/offset_$$corner || exit 1; \
 	done
+
+# threshold at 0.5, 1 and 1.5 nA of sensor current after the trim at 1 nA,
+# outside CI; the bisection starts 9 us after the step for the feedback to settle
+LEAKAGE    := -5e-10,0,5e-10
+
+leakage: logic venv
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) calibration --corner $$corner --at leak_extra=$(LEAKAGE) --at t_search=22u --samples 0 \
+	    --out build/leakage/$$corner || exit 1; \
+	done
+	$(VPY) tools/leakage_table.py build/leakage tt ss_cold ff_hot
 
 # ----------------------------------------------------------------------------
 # Sign-off

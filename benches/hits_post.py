@@ -8,14 +8,15 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "src"))
 from geopixelfront.channel import ChannelRun  # noqa: E402
 from geopixelfront.pulses import count_pulses, latched_hits  # noqa: E402
 
-run = ChannelRun(os.environ["SIGNOFF_DIR"], "hits.txt", ["t_case", "period"])
-start, period = run.parameters["t_case"], run.parameters["period"]
+run = ChannelRun(os.environ["SIGNOFF_DIR"], "hits.txt", ["t_case"])
+start = run.parameters["t_case"]
 done = run.trim_done_time()
 if done >= start:
     sys.exit(f"hits_post: the trim ended at {done:.3e} s, after case 1 began")
 
-pulses = count_pulses(run.time, run["v(comp_a)"], run.level, start, start + 2 * period)
-counted = latched_hits(run.time, run["v(clk_a)"], run["v(hit_a)"], run.level, start, start + 3 * period)
+# to the end of the record, so that a late extra pulse or hit also counts
+pulses = count_pulses(run.time, run["v(comp_a)"], run.level, start)
+counted = latched_hits(run.time, run["v(clk_a)"], run["v(hit_a)"], run.level, start)
 print(f"pulses = {pulses}")
 print(f"counted = {counted}")
 print(f"trim_code = {run.trim_code(start)}")

@@ -1,129 +1,56 @@
-injector: charge per volt of the test-charge injector
+injector: charge per volt of the test-charge injector into the CSA
 * ============================================================================
-* injector.sp    Injector charge at 64 mV and 128 mV steps
+* injector.sp    Injector capacitance against a known sensor charge
 * ============================================================================
-
-.param vvg    = 0.80
-.param vhigh  = 0.40
-.param vstep  = 0.064
-.param cbench = 10p
-
-* The bench capacitor moves only about 16 uV for 1000 e. Node 0 is therefore
-* placed at the virtual ground, so that out is resolved near 0 V instead of
-* within reltol of 0.8 V.
-.option method=gear reltol=1e-5 vntol=1e-12 abstol=1e-15
+.include $ROOT/benches/channel_params.inc
+.include $ROOT/blocks/gpf_core.sp
+.include $ROOT/blocks/gpf_channel.sp
+.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/channel_sensor.inc
 
 * ----------------------------------------------------------------------------
-* Supplies and levels
+* Channel at code 16, strobe from the bench
 * ----------------------------------------------------------------------------
-* vdda feeds nothing here, the injector runs on vddd alone
-Vssa    vssa    0     {-vvg}
-Vdda    vdda    vssa  {vdd}
-Vddd    vddd    vssa  {vddd}
-Vdrive  vdrive  vssa  {vddd}
-Vhigh   vhigh   vssa  {vhigh}
-Vlow    vlow    vssa  {vhigh - vstep}
+Xdut in comp strobe trim0 trim1 trim2 trim3 trim4 vref vth
++ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
+Vtrim0      trim0       0  0
+Vtrim1      trim1       0  0
+Vtrim2      trim2       0  0
+Vtrim3      trim3       0  0
+Vtrim4      trim4       0  {vddd}
+Ccomp_load  comp        0  5f
 
 * ----------------------------------------------------------------------------
-* Strobe from a kit buffer
+* Schedule: 1000 e from the sensor, then 64 mV and 128 mV injections
 * ----------------------------------------------------------------------------
-Vstrobe strobe_in vssa  PULSE(0 {vddd} 100n 0.2n 0.2n 300n 1u)
-Xdrive  strobe    strobe_in  vdrive  vssa  sg13g2_buf_1
+.param t_reference = 0.6u
+.param t_inject1   = 1.2u
+.param t_inject2   = 2.1u
+.param q_reference = 1000
 
-* ----------------------------------------------------------------------------
-* Injector into the bench capacitor
-* ----------------------------------------------------------------------------
-Xinj    out  strobe  vhigh  vlow  vddd  vssa  gpf_injector
-Cbench  out     vssa  {cbench}
-Rhold   out     0     100G
+Ireference  in 0 pwl(0 0 {t_reference} 0 {t_reference + 0.5n} {q_reference*electron/1.5n}
++                    {t_reference + 1.5n} {q_reference*electron/1.5n} {t_reference + 2n} 0)
+Vstrobe     strobe_src  0  pwl(0 0 {t_inject1} 0 {t_inject1 + 1n} {vddd} {t_inject1 + 300n} {vddd}
++                              {t_inject1 + 301n} 0 {t_inject2} 0 {t_inject2 + 1n} {vddd}
++                              {t_inject2 + 300n} {vddd} {t_inject2 + 301n} 0)
+Rstrobe     strobe_src  strobe  100
+
+* levels through the 1 kOhm sources of channel_bench.inc
+Vhigh       vhigh_src   0  {vhigh}
+Vkscale     kscale      0  dc 0.064
+Vkoffset    koffset     0  dc 0
+Vcharge     charge      0  pwl(0 1 {t_inject2 - 300n} 1 {t_inject2 - 299n} 2)
+Blow        vlow_src    0  v = {vhigh} - v(kscale)*v(charge) - v(koffset)
 
 .control
-set noaskquit
+save v(xdut.xcore.xcsa.amp) v(vlow) v(vhigh)
+tran 0.5n 2.9u
+.endc
 
-* one run for each step size
-foreach n 1 2
-  let size = 0.064*$n
-  alterparam vstep = $&size
-  reset
-  tran 20p 700n
+.include $ROOT/benches/scale_control.inc
 
-  * levels and edges
-  let cb      = @cbench[capacitance]
-  let stb     = v(strobe) - v(vssa)
-  let ghigh   = v(xinj.gate_high) - v(vssa)
-  let glow    = v(xinj.gate_low) - v(vssa)
-  let half    = 0.5*(v(vddd)[0] - v(vssa)[0])
-  let off     = 0.2*(v(vddd)[0] - v(vssa)[0])
-  let perr    = abs(v(xinj.plate) - v(vlow))
-  meas tran t_rise   when stb=$&half rise=1
-  meas tran t_settle when perr=1e-4 cross=last from=100n to=390n
-
-  * charge on the bench capacitor
-  meas tran v_before find v(out) at=95n
-  meas tran v_after  find v(out) at=380n
-  meas tran v_back   find v(out) at=690n
-
-  * dead time at both edges
-  meas tran t_high_off when ghigh=$&off fall=1
-  meas tran t_low_on   when glow=$&off  rise=1
-  meas tran t_low_off  when glow=$&off  fall=1
-  meas tran t_high_on  when ghigh=$&off rise=1
-  meas tran i_static   find i(Vddd) at=380n
-
-  let q_fall  = cb*(v_after - v_before)/1.602176634e-19
-  let q_rise  = cb*(v_back - v_after)/1.602176634e-19
-  let dv      = (v(vlow)[0] - v(vhigh)[0])*1e3
-  let settle  = (t_settle - t_rise)*1e9
-  let gap     = (t_low_on - t_high_off)*1e9
-  let gap2    = (t_high_on - t_low_off)*1e9
-  if gap2 < gap
-    let gap   = gap2
-  end
-  let overlap = vecmax((ghigh + glow - abs(ghigh - glow))/2)
-  let idd     = -i_static*1e9
-end
-
-* charge per volt and intercept, in e and mV
-let echarge = 1.602176634e-19
-let dv1     = tran1.dv
-let dv2     = tran2.dv
-let qf1     = tran1.q_fall
-let qf2     = tran2.q_fall
-let qr1     = tran1.q_rise
-let qr2     = tran2.q_rise
-let cap     = (qf2 - qf1)/(dv2 - dv1)
-let cap_ff  = cap*echarge*1e18
-let ft_e    = -(qf1 - cap*dv1)
-let capr    = (qr2 - qr1)/(dv1 - dv2)
-let capr_ff = capr*echarge*1e18
-let ftr_e   = -(qr1 + capr*dv1)
-let e64     = -qf1
-let e128    = -qf2
-
-* worst timing of the two runs
-let settle  = tran1.settle
-let gap     = tran1.gap
-let overlap = tran1.overlap
-if tran2.settle > settle
-  let settle = tran2.settle
-end
-if tran2.gap < gap
-  let gap = tran2.gap
-end
-if tran2.overlap > overlap
-  let overlap = tran2.overlap
-end
-let idd     = tran1.idd
-
+.control
+let cap_ff = slope*1.602176634e-19*1e15
 echo "cap_ff = $&cap_ff"
-echo "feedthrough_e = $&ft_e"
-echo "inj_q64_e = $&e64"
-echo "inj_q128_e = $&e128"
-echo "inj_return_cap_ff = $&capr_ff"
-echo "inj_return_feedthrough_e = $&ftr_e"
-echo "inj_settle_ns = $&settle"
-echo "inj_gap_ns = $&gap"
-echo "inj_gate_overlap_v = $&overlap"
-echo "inj_iddd_static_na = $&idd"
 .endc
 .end

@@ -10,13 +10,30 @@
 * Amplifier with its loads, loop broken between fb and in
 * ----------------------------------------------------------------------------
 Xcsa        in fb out ref vref vth ibias_csa ifeedback vdda 0 gpf_csa
-Xinjector   in strobe vhigh vlow vddd 0 gpf_injector
+Xinjector   in strobe_buf vhigh vlow vddd 0 gpf_injector
 Xgain       out ref outp outn ibias_gain vdda 0 gpf_gain_stage
-Xdac        outp outn trim0 trim1 trim2 trim3 trim4 ibias_dac vdda vddd 0 gpf_trim_dac
-Xcomp       outp outn comp ibias_comp vdda 0 gpf_comparator
+Xdac        outp outn trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf ibias_dac vdda vddd 0 gpf_trim_dac
+Xcomp       outp outn comp_int ibias_comp vdda 0 gpf_comparator
 Cdetector   in 0 {cdet}
 Dleak       0 in sensor_leakage
 .model sensor_leakage d(is=1n n=1 eg=1e-6 xti=0 cjo=0)
+
+* digital pins and wire loads as in gpf_channel
+Xbuf_comp   comp        comp_int   vddd 0 sg13g2_buf_1
+Xbuf_strobe strobe_buf  strobe     vddd 0 sg13g2_buf_1
+Xbuf_trim0  trim0_buf   trim0      vddd 0 sg13g2_buf_1
+Xbuf_trim1  trim1_buf   trim1      vddd 0 sg13g2_buf_1
+Xbuf_trim2  trim2_buf   trim2      vddd 0 sg13g2_buf_1
+Xbuf_trim3  trim3_buf   trim3      vddd 0 sg13g2_buf_1
+Xbuf_trim4  trim4_buf   trim4      vddd 0 sg13g2_buf_1
+Ccomp_load  comp        0  5f
+Cw_out      out         0  10f
+Cw_ref      ref         0  10f
+Cw_outp     outp        0  5f
+Cw_outn     outn        0  5f
+Cw_comp     comp_int    0  3f
+Cw_strobe   strobe_buf  0  5f
+
 Vhigh       vhigh_src   0  {vhigh}
 Vlow        vlow_src    0  {vhigh - 0.064}
 Vstrobe     strobe      0  0

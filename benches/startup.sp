@@ -10,25 +10,26 @@
 * ----------------------------------------------------------------------------
 * Ramped supplies and references
 * ----------------------------------------------------------------------------
+* The dc values give the operating point that the ramp must reach.
 .param t_ramp = 1u
-Vdda        vdda        0  pwl(0 0 {t_ramp} {vdd})
-Vddd        vddd        0  pwl(0 0 {t_ramp} {vddd})
-Ibias_csa   ibias_csa   0  pwl(0 0 {t_ramp} 1u)
+Vdda        vdda        0  dc {vdd}  pwl(0 0 {t_ramp} {vdd})
+Vddd        vddd        0  dc {vddd} pwl(0 0 {t_ramp} {vddd})
+Ibias_csa   ibias_csa   0  dc 1u     pwl(0 0 {t_ramp} 1u)
 Rbias_csa   ibias_csa   0  100meg
-Ibias_gain  ibias_gain  0  pwl(0 0 {t_ramp} 1u)
+Ibias_gain  ibias_gain  0  dc 1u     pwl(0 0 {t_ramp} 1u)
 Rbias_gain  ibias_gain  0  100meg
-Ibias_comp  ibias_comp  0  pwl(0 0 {t_ramp} {ibias_comp})
+Ibias_comp  ibias_comp  0  dc {ibias_comp} pwl(0 0 {t_ramp} {ibias_comp})
 Rbias_comp  ibias_comp  0  100meg
-Ibias_dac   ibias_dac   0  pwl(0 0 {t_ramp} {ibias_dac})
+Ibias_dac   ibias_dac   0  dc {ibias_dac} pwl(0 0 {t_ramp} {ibias_dac})
 Rbias_dac   ibias_dac   0  10g
-Ifeedback   vdda        ifeedback  pwl(0 0 {t_ramp} {ifeedback})
+Ifeedback   vdda        ifeedback  dc {ifeedback} pwl(0 0 {t_ramp} {ifeedback})
 Rfeedback   ifeedback   0  10g
-Vvref       vref_src    0  pwl(0 0 {t_ramp} {vref})
+Vvref       vref_src    0  dc {vref} pwl(0 0 {t_ramp} {vref})
 Rvref       vref_src    vref  1k
-Vvth        vth_src     0  pwl(0 0 {t_ramp} {vref + vth_offset})
+Vvth        vth_src     0  dc {vref + vth_offset} pwl(0 0 {t_ramp} {vref + vth_offset})
 Rvth        vth_src     vth   1k
-Vhigh       vhigh       0  pwl(0 0 {t_ramp} {vhigh})
-Vlow        vlow        0  pwl(0 0 {t_ramp} {vhigh - 0.064})
+Vhigh       vhigh       0  dc {vhigh} pwl(0 0 {t_ramp} {vhigh})
+Vlow        vlow        0  dc {vhigh - 0.064} pwl(0 0 {t_ramp} {vhigh - 0.064})
 
 * ----------------------------------------------------------------------------
 * Channel at mid code, strobe low
@@ -38,11 +39,21 @@ Xdut in comp 0 0 0 0 0 trim4 vref vth
 Rtrim4      vddd        trim4  100
 Ccomp_load  comp        0  5f
 
+.nodeset v(xdut.xcore.xcsa.amp)=0.6
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.out)
+
+* operating point from a known good state, amp near vref
+op
+let reference_amp_v = v(xdut.xcore.xcsa.amp)
+let reference_out_v = v(xdut.out)
+echo "reference_amp_v = $&reference_amp_v"
+echo "reference_out_v = $&reference_out_v"
+
+save v(xdut.out) v(xdut.xcore.xcsa.amp)
 tran 2n 60u uic
-wrdata startup.txt v(xdut.out)
+wrdata startup.txt v(xdut.out) v(xdut.xcore.xcsa.amp)
 .endc
 .end

@@ -1,23 +1,26 @@
 # ============================================================================
-# startup_post.py    Time until the CSA output is within 1 mV of its baseline
+# startup_post.py    Settling of out and amp to the good operating point
 # ============================================================================
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "src"))
+from geopixelfront.judge import printed_figure  # noqa: E402
+from geopixelfront.settling import settling_time  # noqa: E402
 from geopixelfront.wavefile import read_wrdata  # noqa: E402
 
-time, vectors = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "startup.txt"), ["v(xdut.out)"])
-out = vectors["v(xdut.out)"]
+folder = os.environ["SIGNOFF_DIR"]
+with open(os.path.join(folder, "run.log")) as handle:
+    log = handle.read()
+time, vectors = read_wrdata(os.path.join(folder, "startup.txt"), ["v(xdut.out)", "v(xdut.xcore.xcsa.amp)"])
 
-# The baseline is the mean of the last 5 us, which must itself be flat.
-tail = time >= time[-1] - 5e-6
-baseline = float(np.mean(out[tail]))
-if np.ptp(out[tail]) > 0.2e-3:
-    sys.exit(f"startup_post: output still moves {np.ptp(out[tail]) * 1e3:.2f} mV in the last 5 us")
-outside = np.nonzero(np.abs(out - baseline) > 1e-3)[0]
-settle = float(time[outside[-1] + 1]) if outside.size else 0.0
-print(f"settle_us = {settle * 1e6:.2f}")
-print(f"baseline_v = {baseline:.4f}")
+# Both must end within 1 mV of the operating point and stay there for 5 us.
+try:
+    settle_out = settling_time(time, vectors["v(xdut.out)"], printed_figure(log, "reference_out_v"), 1e-3, 5e-6)
+    settle_amp = settling_time(time, vectors["v(xdut.xcore.xcsa.amp)"], printed_figure(log, "reference_amp_v"),
+                               1e-3, 5e-6)
+except ValueError as error:
+    sys.exit(f"startup_post: {error}")
+print(f"settle_us = {max(settle_out, settle_amp) * 1e6:.2f}")
+print(f"settle_out_us = {settle_out * 1e6:.2f}")
+print(f"settle_amp_us = {settle_amp * 1e6:.2f}")

@@ -18,11 +18,16 @@ def test_bad_numbers_fail(text):
         spice_number(text)
 
 
-def test_parameters_found_once():
+def test_parameters_found():
     deck = ".param t_case = 14.0u\n.param q_first = 4000\n.param other = {t_case}\n"
     assert deck_parameters(deck, ["t_case", "q_first"]) == {"t_case": pytest.approx(14e-6), "q_first": 4000.0}
-    assert deck_parameters(deck + ".param t_case = 14u\n", ["t_case"])["t_case"] == pytest.approx(14e-6)
-    with pytest.raises(ValueError):
-        deck_parameters(deck + ".param t_case = 1u\n", ["t_case"])
     with pytest.raises(ValueError):
         deck_parameters(deck, ["t_end"])
+
+
+def test_last_parameter_wins():
+    # a sweep appends its value after the deck's own, before or after it in the file
+    deck = ".param t_case = 14.0u\n.param q_first = 4000\n"
+    assert deck_parameters(deck + ".param t_case=22u\n", ["t_case"])["t_case"] == pytest.approx(22e-6)
+    assert deck_parameters(".param t_case=22u\n" + deck, ["t_case"])["t_case"] == pytest.approx(14e-6)
+    assert deck_parameters(deck + ".param q_first = 20000\n", ["q_first"])["q_first"] == 20000.0

@@ -18,15 +18,13 @@ def spice_number(text):
 
 
 def deck_parameters(text, names):
-    """Plain numeric .param values of a deck. A name may be repeated only with the same value."""
+    """Plain numeric .param values of a deck. As in ngspice, the last .param of a name wins, so a
+    value appended to the deck (a sweep point) overrides the deck's own."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
         if match and match.group(1) in names:
-            value = spice_number(match.group(2))
-            if found.get(match.group(1), value) != value:
-                raise ValueError(f"parameter {match.group(1)} is set to two values")
-            found[match.group(1)] = value
+            found[match.group(1)] = spice_number(match.group(2))
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"parameters not found: {missing}")

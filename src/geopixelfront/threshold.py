@@ -1,5 +1,5 @@
 # ============================================================================
-# staircase.py    Injection scale and threshold from a charge staircase
+# threshold.py    Injection scale and threshold from injection trials
 # ============================================================================
 import numpy as np
 
@@ -32,23 +32,24 @@ def step_for_charge(charge, slope, intercept):
     return (charge - intercept) / slope
 
 
-def threshold_from_staircase(charges, hits):
-    """Threshold as the midpoint between the largest charge without a hit and the smallest with one.
-    The staircase must be noiseless and monotonic: misses, then hits."""
+def threshold_from_trials(charges, hits):
+    """Threshold and its resolution from noiseless injection trials in any order, such as a
+    bisection: the midpoint and the width of the gap between the largest charge that missed
+    and the smallest that hit. Every miss must lie below every hit."""
     charges = np.asarray(charges, dtype=float)
     hits = np.asarray(hits)
-    if charges.size < 2 or charges.shape != hits.shape:
-        raise ValueError("charges and hits must be equal arrays of two or more steps")
-    if np.any(np.diff(charges) <= 0):
-        raise ValueError("charges must rise step by step")
+    if charges.ndim != 1 or charges.size < 2 or charges.shape != hits.shape:
+        raise ValueError("charges and hits must be equal arrays of two or more trials")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("charges must be finite")
     if not np.all(np.isin(hits, (0, 1))):
-        raise ValueError("hits must be 0 or 1 for each step")
-    hits = hits.astype(int)
-    if hits[0] == 1:
-        raise ValueError("the first step already hits: threshold below the staircase")
-    if hits[-1] == 0:
-        raise ValueError("no step hits: threshold above the staircase")
-    first = int(np.argmax(hits))
-    if np.any(hits[first:] == 0):
-        raise ValueError("staircase is not monotonic")
-    return float(0.5 * (charges[first - 1] + charges[first]))
+        raise ValueError("hits must be 0 or 1 for each trial")
+    hits = hits.astype(bool)
+    if hits.all():
+        raise ValueError("every trial hit: threshold below the trials")
+    if not hits.any():
+        raise ValueError("no trial hit: threshold above the trials")
+    missed, hit = charges[~hits].max(), charges[hits].min()
+    if missed >= hit:
+        raise ValueError(f"a trial of {missed:.1f} e missed while one of {hit:.1f} e hit")
+    return float(0.5 * (missed + hit)), float(hit - missed)
