@@ -9,25 +9,30 @@
 * ibias: 1 uA drawn out of the pin
 XMpb   ibias ibias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ strong inversion, quiet reference
 
-* pbias filter, some MOhm into 1.4 pF
+* pbias filter, some MOhm into a MIM
 * A complementary pair, because each device alone runs out of gate drive at
 * one supply corner.
 XMrp   ibias vdda  pbias vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
 XMrpp  ibias vssa  pbias vdda sg13_lv_pmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XMcp   vdda  pbias vdda  vdda sg13_lv_pmos w=10u   l=10u  ng=1  as=3e-12    ad=3e-12    ps=21e-6   pd=21e-6    $ inverted, about 1.4 pF
+XCp    vdda  pbias cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
 
 * nbias branch, 1 uA
-XMpn   vcraw pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMpb
-XRcas  vcraw vnb   vssa       rppd         w=0.5u  l=288u b=0                                                  $ 150 kOhm, fold node near 0.3 V
+XMpn   vnb   pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMpb
 XMnb   vnb   vnb   vssa  vssa sg13_lv_nmos w=1u    l=10u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ unit of the sinks
+
+* cascode-gate branch, 1 uA
+* A unit of a quarter of the sinks' W/L sits one overdrive above their gate,
+* so the fold node follows the fold sink's saturation voltage.
+XMpc   vcraw pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMpb
+XMnc   vcraw vcraw vssa  vssa sg13_lv_nmos w=1u    l=37u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ W/L of XMnb over 4
 
 * cascode-gate and nbias filters
 * The fold node couples cascode-gate noise into the input, and the fold sink
 * multiplies nbias noise by 26, so both lines are filtered.
 XMrc   vcraw vdda  vcasn vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XMcc   vdda  vcasn vdda  vdda sg13_lv_pmos w=10u   l=10u  ng=1  as=3e-12    ad=3e-12    ps=21e-6   pd=21e-6    $ inverted, about 1.4 pF
+XCc    vcasn vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
 XMrn   vnb   vdda  nbias vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XMcn   vdda  nbias vdda  vdda sg13_lv_pmos w=10u   l=10u  ng=1  as=3e-12    ad=3e-12    ps=21e-6   pd=21e-6    $ inverted, about 1.4 pF
+XCn    nbias vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
 
 * ----------------------------------------------------------------------------
 * Folded cascode
@@ -63,7 +68,7 @@ XCf9   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
 * ----------------------------------------------------------------------------
 * tail mirror, 8 nA from ifeedback
 XMkd   ifeedback ifeedback vssa vssa sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ strongest inversion that fits, for low noise
-XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ copy of XMkd
+XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=53u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ copy of XMkd
 
 * pair; the half on vref drains the input
 XMk1   kmir  amp   ktail vssa sg13_lv_nmos w=10u   l=5u   ng=1  as=3e-12    ad=3e-12    ps=11e-6   pd=11e-6    $ 50 um2 for offset
@@ -74,6 +79,18 @@ XMk2   fb    vref  ktail vssa sg13_lv_nmos w=10u   l=5u   ng=1  as=3e-12    ad=3
 XMkp1  kmir  kmir  vdda  vdda sg13_lv_pmos w=0.15u l=12u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
 XMkp2  fb    kmir  vdda  vdda sg13_lv_pmos w=0.15u l=12u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
 XCkm   vdda  kmir  cap_cmim w=10e-6 l=10e-6                                                                    $ 150 fF, mirror slower than the 560 ns return
+
+* ----------------------------------------------------------------------------
+* Large-signal return
+* ----------------------------------------------------------------------------
+XMkt2  ktail2 nbias vssa vssa sg13_lv_nmos w=1u    l=50u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
+XMkt3  kr    nbias vssa  vssa sg13_lv_nmos w=1u    l=50u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
+XMk3   kf    amp   ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
+XMk4   vdda  vref  ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
+XMkp5  kr    kr    vdda  vdda sg13_lv_pmos w=1.5u  l=1u   ng=5  as=0.3e-12  ad=0.3e-12  ps=4.8e-6  pd=4.8e-6
+XMkp6  kf    kr    vdda  vdda sg13_lv_pmos w=1.2u  l=1u   ng=4  as=0.2e-12  ad=0.2e-12  ps=3.2e-6  pd=3.2e-6
+XMkp3  kf    kf    vdda  vdda sg13_lv_pmos w=0.6u  l=1u   ng=2  as=0.1e-12  ad=0.1e-12  ps=1.6e-6  pd=1.6e-6
+XMkp4  fb    kf    vdda  vdda sg13_lv_pmos w=0.3u  l=1u   ng=1  as=0.1e-12  ad=0.1e-12  ps=1.3e-6  pd=1.3e-6
 
 * ----------------------------------------------------------------------------
 * Followers, 1 uA each
