@@ -83,14 +83,14 @@ XCkm   vdda  kmir  cap_cmim w=10e-6 l=10e-6                                     
 * ----------------------------------------------------------------------------
 * Large-signal return
 * ----------------------------------------------------------------------------
-XMkt2  ktail2 nbias vssa vssa sg13_lv_nmos w=1u    l=50u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
-XMkt3  kr    nbias vssa  vssa sg13_lv_nmos w=1u    l=50u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
+XMkt2  ktail2 nbias vssa vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6
+XMkt3  kr    nbias vssa  vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6
 XMk3   kf    amp   ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
 XMk4   vdda  vref  ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
 XMkp5  kr    kr    vdda  vdda sg13_lv_pmos w=1.5u  l=1u   ng=5  as=0.3e-12  ad=0.3e-12  ps=4.8e-6  pd=4.8e-6
 XMkp6  kf    kr    vdda  vdda sg13_lv_pmos w=1.2u  l=1u   ng=4  as=0.2e-12  ad=0.2e-12  ps=3.2e-6  pd=3.2e-6
-XMkp3  kf    kf    vdda  vdda sg13_lv_pmos w=0.6u  l=1u   ng=2  as=0.1e-12  ad=0.1e-12  ps=1.6e-6  pd=1.6e-6
-XMkp4  fb    kf    vdda  vdda sg13_lv_pmos w=0.3u  l=1u   ng=1  as=0.1e-12  ad=0.1e-12  ps=1.3e-6  pd=1.3e-6
+XMkp3  kf    kf    vdda  vdda sg13_lv_pmos w=0.3u  l=1u   ng=2  as=0.06e-12 ad=0.06e-12 ps=1.2e-6  pd=1.2e-6
+XMkp4  fb    kf    vdda  vdda sg13_lv_pmos w=0.15u l=1u   ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
 
 * ----------------------------------------------------------------------------
 * Followers, 1 uA each
