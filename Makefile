@@ -22,7 +22,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv test test-python test-logic test-blocks spread signoff check pending clean
+.PHONY: all logic venv test test-python test-logic test-blocks spread clearing signoff check pending clean
 
 all: logic venv build/plots/case1_tt.png
 
@@ -95,6 +95,11 @@ spread: venv
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(BLOCKS) offset --corner $$corner --samples 32 --out build/blocks/offset_$$corner || exit 1; \
 	done
+
+# clearing charge by bisection to 500 e, and 16,000 e with gaps of 2 to 6 crossings, at each corner, outside CI
+clearing: logic venv
+	$(VPY) tools/clearing_search.py search --out build/clearing
+	$(VPY) tools/clearing_search.py gaps --out build/clearing
 
 # ----------------------------------------------------------------------------
 # Sign-off

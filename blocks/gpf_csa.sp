@@ -14,25 +14,25 @@ XMpb   ibias ibias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0
 * one supply corner.
 XMrp   ibias vdda  pbias vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
 XMrpp  ibias vssa  pbias vdda sg13_lv_pmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XCp    vdda  pbias cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
+XCp    vdda  pbias cap_cmim w=21.6e-6 l=21.6e-6                                                                $ 0.7 pF MIM, no gate leakage
 
 * nbias branch, 1 uA
 XMpn   vnb   pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMpb
 XMnb   vnb   vnb   vssa  vssa sg13_lv_nmos w=1u    l=10u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ unit of the sinks
 
 * cascode-gate branch, 1 uA
-* A unit of a quarter of the sinks' W/L sits one overdrive above their gate,
-* so the fold node follows the fold sink's saturation voltage.
+* A diode of under a quarter of the sinks' W/L sets the cascode gate, so the
+* fold node follows the sinks' overdrive and not the rppd corner.
 XMpc   vcraw pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMpb
-XMnc   vcraw vcraw vssa  vssa sg13_lv_nmos w=1u    l=37u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ W/L of XMnb over 4
+XMnc   vcraw vcraw vssa  vssa sg13_lv_nmos w=1u    l=37u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ fold sink and cascode margins alike at ss_cold and ff_hot
 
 * cascode-gate and nbias filters
 * The fold node couples cascode-gate noise into the input, and the fold sink
 * multiplies nbias noise by 26, so both lines are filtered.
 XMrc   vcraw vdda  vcasn vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XCc    vcasn vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
+XCc    vcasn vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                $ 0.7 pF MIM
 XMrn   vnb   vdda  nbias vssa sg13_lv_nmos w=0.15u l=40u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ long, as a resistor
-XCn    nbias vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                      $ 0.7 pF
+XCn    nbias vssa  cap_cmim w=21.6e-6 l=21.6e-6                                                                $ 0.7 pF MIM
 
 * ----------------------------------------------------------------------------
 * Folded cascode
@@ -66,9 +66,9 @@ XCf9   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
 * ----------------------------------------------------------------------------
-* tail mirror, 8 nA from ifeedback
+* tail mirror, 6 nA from the 8 nA of ifeedback
 XMkd   ifeedback ifeedback vssa vssa sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ strongest inversion that fits, for low noise
-XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=53u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ copy of XMkd
+XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=53u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ 3/4 of XMkd, for the feedback noise
 
 * pair; the half on vref drains the input
 XMk1   kmir  amp   ktail vssa sg13_lv_nmos w=10u   l=5u   ng=1  as=3e-12    ad=3e-12    ps=11e-6   pd=11e-6    $ 50 um2 for offset
@@ -78,19 +78,23 @@ XMk2   fb    vref  ktail vssa sg13_lv_nmos w=10u   l=5u   ng=1  as=3e-12    ad=3
 * Kept small: induced gate noise of a long mirror injects straight into fb.
 XMkp1  kmir  kmir  vdda  vdda sg13_lv_pmos w=0.15u l=12u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
 XMkp2  fb    kmir  vdda  vdda sg13_lv_pmos w=0.15u l=12u  ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
-XCkm   vdda  kmir  cap_cmim w=10e-6 l=10e-6                                                                    $ 150 fF, mirror slower than the 560 ns return
+XCkm   vdda  kmir  cap_cmim w=12.9e-6 l=12.9e-6                                                                $ 250 fF, mirror slower than the return
 
 * ----------------------------------------------------------------------------
 * Large-signal return
 * ----------------------------------------------------------------------------
-XMkt2  ktail2 nbias vssa vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6
-XMkt3  kr    nbias vssa  vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6
-XMk3   kf    amp   ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
-XMk4   vdda  vref  ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6
-XMkp5  kr    kr    vdda  vdda sg13_lv_pmos w=1.5u  l=1u   ng=5  as=0.3e-12  ad=0.3e-12  ps=4.8e-6  pd=4.8e-6
-XMkp6  kf    kr    vdda  vdda sg13_lv_pmos w=1.2u  l=1u   ng=4  as=0.2e-12  ad=0.2e-12  ps=3.2e-6  pd=3.2e-6
-XMkp3  kf    kf    vdda  vdda sg13_lv_pmos w=0.3u  l=1u   ng=2  as=0.06e-12 ad=0.06e-12 ps=1.2e-6  pd=1.2e-6
-XMkp4  fb    kf    vdda  vdda sg13_lv_pmos w=0.15u l=1u   ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6
+* XMk3 steers the tail against XMk4 on vref. The excess of its current over
+* about 0.8 of the tail flows through the diode XMkp3 and is mirrored into fb,
+* so the path conducts only some 30 to 45 mV above baseline. At rest kf sits
+* at vdda and XMkp4 is off, so it adds no shot noise at fb.
+XMkt2  ktail2 nbias vssa  vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6     $ about 220 nA, short gate for little induced noise on nbias
+XMkt3  kr    nbias vssa   vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6     $ copy of XMkt2
+XMk3   kf    amp   ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ small drain, so kf slews fast
+XMk4   vdda  vref  ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ matched to XMk3
+XMkp5  kr    kr    vdda   vdda sg13_lv_pmos w=1.5u  l=1u   ng=5  as=0.3e-12  ad=0.3e-12  ps=4.8e-6  pd=4.8e-6   $ five units
+XMkp6  kf    kr    vdda   vdda sg13_lv_pmos w=1.2u  l=1u   ng=4  as=0.2e-12  ad=0.2e-12  ps=3.2e-6  pd=3.2e-6   $ four units, the threshold current
+XMkp3  kf    kf    vdda   vdda sg13_lv_pmos w=0.3u  l=1u   ng=2  as=0.06e-12 ad=0.06e-12 ps=1.2e-6  pd=1.2e-6   $ twice XMkp4, so kf slews at twice the output
+XMkp4  fb    kf    vdda   vdda sg13_lv_pmos w=0.15u l=1u   ng=1  as=0.05e-12 ad=0.05e-12 ps=1e-6    pd=1e-6     $ narrow and long for little leakage at 70 C
 
 * ----------------------------------------------------------------------------
 * Followers, 1 uA each

@@ -69,17 +69,19 @@ amplifier output was high. It gave a valid operating point with the output at
 vdda, which the operating-point solver found in the noise bench. Its drain
 was moved to vdda.
 
-8. Large hit not cleared in the next crossing (open)
-====================================================
+8. Large hit not cleared in the next crossing
+=============================================
 
-A 16,000 e hit followed by 1500 e one crossing later gives one comparator
-pulse at tt, not two. At 8 nA the linear return of the amplifier is 0.13 mV/ns,
-so 300 ns after the hit about 60 mV of the return is still passed at the gain
-stage's DC gain of 0.88, and the differentiated slope no longer pulls the
-comparator input below zero. This is not a row of the specification, but it
-contradicts its statement that a large hit clears before the next crossing.
-It is listed in signoff/pending and needs a shaping or feedback change that
-keeps the ENC within its limit.
+A 16,000 e hit followed by 1500 e one crossing later gave one comparator
+pulse at tt, not two. At 8 nA the linear return of the amplifier was
+0.13 mV/ns, so 300 ns after the hit about 60 mV of the return was still passed
+at the gain stage's DC gain of 0.88, and the differentiated slope no longer
+pulled the comparator input below zero. The slow feedback mirror then
+overshot by about 17 %, which held the comparator input 274 to 571 e below its
+baseline for crossings +2 to +6. The amplifier now has a return path for
+large signals that is off at rest (sections 10 to 13), a 6 nA feedback tail
+and a 250 fF mirror capacitor. The clearing bench gives two pulses for
+20,000 e followed by 1500 e at tt, ss_cold and ff_hot.
 
 9. Fold-sink mirror ratio
 =========================
@@ -88,3 +90,89 @@ The fold sink drawn as four 6.5 um fingers against a 1 um diode carried 31 uA
 instead of 26 uA, because narrow and wide devices differ in threshold. This
 raised the idle power to 50.3 uW. The sink is now built from fingers of the
 diode's own width.
+
+10. Return path with a mirrored reference side
+==============================================
+
+A first return path steered a 40 nA tail between a device on amp and one on
+vref, and compared the amp side with four times the vref-side current,
+mirrored through a diode. With 20,000 e and then 1500 e at tt it gave one
+comparator pulse of 306 ns, and the CSA output was still 66 mV above baseline
+at the next crossing. When the hit turned the vref side off, its diode node
+released on a 1/t tail, so the mirrored threshold current lingered and the
+excess node kf fell by only 0.3 V in 300 ns. The threshold current is now
+taken from a fixed reference. This and the runs of sections 11 and 12 are
+two-hit transients of the schematic channel held at code 16 without the
+start-up trim.
+
+11. Return path too slow at tens of nanoamperes
+===============================================
+
+Against a fixed threshold current, a 40 nA tail gave one pulse ending 251 ns
+after 20,000 e at tt, with the CSA output 51 mV high at the next crossing, and
+a 100 nA tail one pulse ending at 169 ns (29 mV). The node kf, some 20 fF,
+slewed with the few tens of nanoamperes by which the amp side exceeds the
+threshold current, and near the threshold the path turned off softly. The
+output then fell faster than the gain stage's zero expects and held its
+input 22 to 30 mV below baseline at the second hit. The tail was raised to
+about 200 nA and the devices on kf were made smaller.
+
+12. Fast return into the gain stage at ss_cold
+==============================================
+
+Tail and threshold units of 0.15 um by 1.6 um and by 6.4 um, copied from
+ifeedback, carried 73 nA and 34 nA at tt instead of a ratio of four, so the
+threshold current exceeded the tail and the path never conducted. With equal
+unit fingers (a tail of about 200 nA and a threshold current of 0.81 of it)
+20,000 e and 1500 e gave two pulses at tt and ff_hot but one at ss_cold. The
+return of 1.2 to 1.5 mV/ns drew more current through the gain stage's
+degeneration capacitor than its tails carry, so its input fell 100 mV below
+baseline and was still 51 mV low at the second hit. A lower threshold made
+the dip deeper (97 mV at tt), and a threshold current of 0.875 of the tail
+made the path too slow (one pulse at tt). The fix is in section 13.
+
+13. Return path as built
+========================
+
+The tail (XMkt2) and the threshold reference (XMkt3) are now copies from
+nbias, whose strong-inversion reference holds their ratio at every corner.
+The pair is two 1 um by 2 um devices, the threshold current is four fifths
+of the tail, and the output device carries half of the diode current, so kf
+slews at twice the current that reaches fb. The Krummenacher tail was cut
+from 8 nA to 6 nA, because with the path added and 8 nA the ENC at ff, 70 C,
+1.08 V with wcs passives was 114.3 e. On the static channel the second edge
+after 20,000 e then came 350, 362 and 345 ns after the first hit at tt,
+ss_cold and ff_hot, and the clearing bench on the trimmed channel gives two
+pulses and two hit bits at all three corners. The ENC is 105.4 e at ff_hot
+and 109.6 e at the crossing above.
+
+14. Cascode-gate diode sizing
+=============================
+
+The rppd level shift of the cascode gate left the fold sink 37 mV from triode
+at ss, -20 C, 1.08 V with bcs resistors. It was replaced by a diode of its
+own 1 uA branch. Drawn at 1 um by 40 um the diode left the cascode XM3 52 mV
+from triode at ff_hot, and at 1 um by 24 um the fold sink only 10 mV at
+ss_cold, because the diode's overdrive grows with temperature while the
+cascode's gate-source voltage falls. At 1 um by 37 um the fold sink keeps
+70 mV at ss_cold with either rppd corner and XM3 keeps 70 mV at ff_hot
+(operating point of the schematic channel at code 16).
+
+15. Noise of the return path at the worst crossing
+==================================================
+
+With tail units of 1 um by 50 um on nbias and a 0.3 um by 1 um output device,
+the ENC at ff, 70 C, 1.08 V with wcs passives was 110.9 e, above the 110 e
+that leaves room for the layout. The induced gate noise of the long units
+reached the fold sink through nbias, about 10 e each, and the output device
+leaked 0.13 nA into fb at 70 C, about 12 e. Units of 0.2 um by 10 um and an
+output device of 0.15 um by 1 um brought it to 109.8 e.
+
+16. Mirror capacitor and start-up
+=================================
+
+A 400 fF mirror capacitor cut the undershoot after 16,000 e to 2.9 mV at the
+comparator input, but settling after the supply ramp took 48.2 us at ss_cold
+against 50 us. 330 fF took 39.8 us. The capacitor is 250 fF, which settles in
+31.8 us at ss_cold.
+

@@ -26,3 +26,13 @@ def test_parameters_found_once():
         deck_parameters(deck + ".param t_case = 1u\n", ["t_case"])
     with pytest.raises(ValueError):
         deck_parameters(deck, ["t_end"])
+
+
+def test_overridden_parameter_takes_the_last_value():
+    deck = ".param gap=3.0\n.param gap = 1\n.param gap=3.0\n.param q_first = 20000\n.param q_first=16000.0\n"
+    found = deck_parameters(deck, ["gap", "q_first"], overrides=["gap", "q_first"])
+    assert found == {"gap": 3.0, "q_first": 16000.0}
+    assert deck_parameters(".param gap = 1\n.param gap=6\n", ["gap"], overrides=["gap"])["gap"] == 6.0
+    assert deck_parameters(".param gap = 6\n.param gap=1\n", ["gap"], overrides=["gap"])["gap"] == 1.0
+    with pytest.raises(ValueError):
+        deck_parameters(deck, ["gap"])

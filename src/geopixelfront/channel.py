@@ -15,9 +15,9 @@ LOGIC = ["v(clk_a)", "v(comp_a)", "v(hit_a)", "v(done_a)", "v(strobe_a)",
 class ChannelRun:
     """Waveforms and schedule of one channel bench run in its run folder."""
 
-    def __init__(self, folder, table, parameters, vectors=()):
+    def __init__(self, folder, table, parameters, vectors=(), overrides=()):
         with open(os.path.join(folder, "run.sp")) as handle:
-            self.parameters = deck_parameters(handle.read(), list(parameters) + ["vddd"])
+            self.parameters = deck_parameters(handle.read(), list(parameters) + ["vddd"], overrides)
         self.time, self.vectors = read_wrdata(os.path.join(folder, table), LOGIC + list(vectors))
         self.level = 0.5 * self.parameters["vddd"]
 

@@ -17,14 +17,15 @@ def spice_number(text):
     return value * _SUFFIX.get(suffix, 1.0)
 
 
-def deck_parameters(text, names):
-    """Plain numeric .param values of a deck. A name may be repeated only with the same value."""
+def deck_parameters(text, names, overrides=()):
+    """Plain numeric .param values of a deck. A name may be repeated only with the same value,
+    except a name in overrides, whose last value wins (signoff sim --at appends one)."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
         if match and match.group(1) in names:
             value = spice_number(match.group(2))
-            if found.get(match.group(1), value) != value:
+            if match.group(1) not in overrides and found.get(match.group(1), value) != value:
                 raise ValueError(f"parameter {match.group(1)} is set to two values")
             found[match.group(1)] = value
     missing = [name for name in names if name not in found]
