@@ -66,9 +66,9 @@ XCf9   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
 * ----------------------------------------------------------------------------
-* tail mirror, 6 nA from the 8 nA of ifeedback
+* tail mirror, about 6.5 nA from the 8 nA of ifeedback
 XMkd   ifeedback ifeedback vssa vssa sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ strongest inversion that fits, for low noise
-XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=53u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ 3/4 of XMkd, for the feedback noise
+XMkt   ktail ifeedback vssa vssa     sg13_lv_nmos w=0.15u l=53u ng=1 as=0.05e-12 ad=0.05e-12 ps=1e-6 pd=1e-6      $ longer than XMkd, for less feedback noise
 
 * pair; the half on vref drains the input
 XMk1   kmir  amp   ktail vssa sg13_lv_nmos w=10u   l=5u   ng=1  as=3e-12    ad=3e-12    ps=11e-6   pd=11e-6    $ 50 um2 for offset
@@ -84,9 +84,10 @@ XCkm   vdda  kmir  cap_cmim w=12.9e-6 l=12.9e-6                                 
 * Large-signal return
 * ----------------------------------------------------------------------------
 * XMk3 steers the tail against XMk4 on vref. The excess of its current over
-* about 0.8 of the tail flows through the diode XMkp3 and is mirrored into fb,
-* so the path conducts only some 30 to 45 mV above baseline. At rest kf sits
-* at vdda and XMkp4 is off, so it adds no shot noise at fb.
+* 0.8 of the tail flows through the diode XMkp3 and is mirrored into fb, so
+* the path conducts only well above baseline (about 40 mV at tt by that
+* ratio). At rest kf sits at vdda and XMkp4 is off, so it adds no shot noise
+* at fb.
 XMkt2  ktail2 nbias vssa  vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6     $ about 220 nA, short gate for little induced noise on nbias
 XMkt3  kr    nbias vssa   vssa sg13_lv_nmos w=0.2u  l=10u  ng=1  as=0.06e-12 ad=0.06e-12 ps=1e-6    pd=1e-6     $ copy of XMkt2
 XMk3   kf    amp   ktail2 vssa sg13_lv_nmos w=1u    l=2u   ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ small drain, so kf slews fast

@@ -72,16 +72,16 @@ was moved to vdda.
 8. Large hit not cleared in the next crossing
 =============================================
 
-A 16,000 e hit followed by 1500 e one crossing later gave one comparator
-pulse at tt, not two. At 8 nA the linear return of the amplifier was
-0.13 mV/ns, so 300 ns after the hit about 60 mV of the return was still passed
-at the gain stage's DC gain of 0.88, and the differentiated slope no longer
-pulled the comparator input below zero. The slow feedback mirror then
-overshot by about 17 %, which held the comparator input 274 to 571 e below its
-baseline for crossings +2 to +6. The amplifier now has a return path for
-large signals that is off at rest (sections 10 to 13), a 6 nA feedback tail
-and a 250 fF mirror capacitor. The clearing bench gives two pulses for
-20,000 e followed by 1500 e at tt, ss_cold and ff_hot.
+A 16,000 e hit followed by 1500 e one crossing later gave one comparator pulse
+at tt, not two. At 8 nA the linear return of the amplifier was 0.13 mV/ns, so
+300 ns after the hit about 60 mV of the return was still passed at the gain
+stage's DC gain of 0.88, and the differentiated slope no longer pulled the
+comparator input below zero. The slow feedback mirror then overshot by about 17
+%, which held the comparator input 274 to 571 e below its baseline for
+crossings +2 to +6. The amplifier now has a return path for large signals that
+is off at rest (sections 10 to 13), a feedback tail of about 6.5 nA and a 250
+fF mirror capacitor. The clearing bench gives two pulses for 20,000 e followed
+by 1500 e at tt, ss_cold and ff_hot.
 
 9. Fold-sink mirror ratio
 =========================
@@ -134,17 +134,16 @@ made the path too slow (one pulse at tt). The fix is in section 13.
 13. Return path as built
 ========================
 
-The tail (XMkt2) and the threshold reference (XMkt3) are now copies from
-nbias, whose strong-inversion reference holds their ratio at every corner.
-The pair is two 1 um by 2 um devices, the threshold current is four fifths
-of the tail, and the output device carries half of the diode current, so kf
-slews at twice the current that reaches fb. The Krummenacher tail was cut
-from 8 nA to 6 nA, because with the path added and 8 nA the ENC at ff, 70 C,
-1.08 V with wcs passives was 114.3 e. On the static channel the second edge
-after 20,000 e then came 350, 362 and 345 ns after the first hit at tt,
-ss_cold and ff_hot, and the clearing bench on the trimmed channel gives two
-pulses and two hit bits at all three corners. The ENC is 105.4 e at ff_hot
-and 109.6 e at the crossing above.
+The tail (XMkt2) and the threshold reference (XMkt3) are now copies from nbias,
+whose strong-inversion reference holds their ratio at every corner. The pair is
+two 1 um by 2 um devices, the threshold current is four fifths of the tail, and
+the output device carries half of the diode current, so kf slews at twice the
+current that reaches fb. The Krummenacher tail was cut from 8 nA to about 6.5
+nA, because with the path added and 8 nA the ENC at ff, 70 C, 1.08 V with wcs
+passives was 114.3 e. On the static channel the second edge after 20,000 e then
+came 350, 362 and 345 ns after the first hit at tt, ss_cold and ff_hot, and the
+clearing bench on the trimmed channel gives two pulses and two hit bits at all
+three corners. The ENC is 105.4 e at ff_hot and 109.6 e at the crossing above.
 
 14. Cascode-gate diode sizing
 =============================
@@ -171,8 +170,9 @@ output device of 0.15 um by 1 um brought it to 109.8 e.
 16. Mirror capacitor and start-up
 =================================
 
-A 400 fF mirror capacitor cut the undershoot after 16,000 e to 2.9 mV at the
-comparator input, but settling after the supply ramp took 48.2 us at ss_cold
-against 50 us. 330 fF took 39.8 us. The capacitor is 250 fF, which settles in
+A 400 fF mirror capacitor cut the undershoot of the comparator input 5 to
+7 crossings after 16,000 e at tt from 5.0 mV (150 fF) to 2.9 mV, but settling
+after the supply ramp took 48.2 us at ss_cold against the specification's
+50 us. 330 fF took 39.8 us. The capacitor is 250 fF, which settles in
 31.8 us at ss_cold.
 
