@@ -144,6 +144,15 @@ passives was 114.3 e. On the static channel the second edge after 20,000 e then
 came 350, 362 and 345 ns after the first hit at tt, ss_cold and ff_hot, and the
 clearing bench on the trimmed channel gives two pulses and two hit bits at all
 three corners. The ENC is 105.4 e at ff_hot and 109.6 e at the crossing above.
+The `make clearing` search puts the largest first hit that is still followed by
+a counted 1500 e hit one crossing later at 30,000 e (tt), 21,500 e (ss_cold)
+and 38,000 e (ff_hot), against 14,100, 17,000 and 11,500 e before. After 16,000
+e a 1500 e hit is counted at gaps of 2 to 6 crossings at every corner, and the
+comparator input sits at most 219 e (tt), 268 e (ss_cold) and 201 e (ff_hot)
+below its baseline before the second hit, against 274 to 571 e before. The CSA
+output after 16,000 e is 38 to 41, 18 to 21 and 6 to 8 mV above baseline at
+crossings +1 to +3, and the slow mirror still pulls it 3.5 mV below baseline at
+crossing +6.
 
 14. Cascode-gate diode sizing
 =============================
