@@ -64,7 +64,7 @@ def main():
             lines = ["corner   largest clearing first hit (e), 1500 e one crossing later counted"]
             for job in jobs:
                 corner, charge, bracketed = job.result()
-                lines.append(f"{corner:8s} {charge:8.0f}" + ("" if bracketed else f"  (clears at the top of the range)"))
+                lines.append(f"{corner:8s} {charge:8.0f}" + ("" if bracketed else "  (clears at the top of the range)"))
             path = os.path.join(args.out, "result.txt")
         else:
             jobs = [pool.submit(sweep, args.out, c, args.charge, range(2, 7)) for c in args.corners]
