@@ -47,7 +47,7 @@ Ileak_extra    in 0 pwl(0 0 {t_leak} 0 {t_leak + 100n} {leak_extra})
 set wr_singlescale
 set wr_vecnames
 save v(clk_a) v(comp_a) v(hit_a) v(done_a) v(strobe_a) v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
-+ v(xdut.xcore.xcsa.amp) v(vlow) v(vhigh)
++ v(xdut.out) v(vlow) v(vhigh)
 stop when time = 2.9u
 tran 0.5n $&t_end
 .endc

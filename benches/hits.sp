@@ -31,7 +31,7 @@ Icase       in 0 pwl(0 0
 set wr_singlescale
 set wr_vecnames
 save v(clk_a) v(comp_a) v(hit_a) v(done_a) v(strobe_a) v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
-+ v(xdut.xcore.xcsa.amp) v(xdut.outp) v(xdut.outn) v(vlow) v(vhigh)
++ v(xdut.out) v(xdut.outp) v(xdut.outn) v(vlow) v(vhigh)
 stop when time = 2.9u
 tran 0.5n 15.0u
 .endc
@@ -41,6 +41,6 @@ tran 0.5n 15.0u
 .control
 resume
 wrdata hits.txt v(clk_a) v(comp_a) v(hit_a) v(done_a) v(strobe_a) v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
-+ v(xdut.xcore.xcsa.amp) v(xdut.outp) v(xdut.outn)
++ v(xdut.out) v(xdut.outp) v(xdut.outn)
 .endc
 .end

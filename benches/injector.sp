@@ -43,7 +43,7 @@ Vcharge     charge      0  pwl(0 1 {t_inject2 - 300n} 1 {t_inject2 - 299n} 2)
 Blow        vlow_src    0  v = {vhigh} - v(kscale)*v(charge) - v(koffset)
 
 .control
-save v(xdut.xcore.xcsa.amp) v(vlow) v(vhigh)
+save v(xdut.out) v(vlow) v(vhigh)
 tran 0.5n 2.9u
 .endc
 

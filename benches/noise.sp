@@ -30,7 +30,7 @@ let signal_v_per_e = (peak - base)/100
 let peaking_ns = (peak_time - 0.4u)*1e9
 echo "signal_v_per_e = $&signal_v_per_e"
 echo "peaking_ns = $&peaking_ns"
-meas tran csa_rest_v find v(xdut.xcore.xcsa.amp) at=0.39u
+meas tran out_rest_v find v(xdut.out) at=0.39u
 noise v(xdut.outp, xdut.outn) Iprobe dec 20 1k 1G 1
 setplot noise2
 print all

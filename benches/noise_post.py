@@ -14,6 +14,7 @@ GROUPS = {
     "feedback": r"xcsa\.x(m|c)k\w*\.",
     "followers": r"xcsa\.xm(f|s)[12]\.",
     "amplifier": r"\.xcsa\.",
+    "core": r"\.xcore\.",
     "leakage": r"^dleak",
     "gain": r"\.xgain\.",
     "dac": r"\.xdac\.",
@@ -22,9 +23,10 @@ GROUPS = {
 log = open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log")).read()
 
 # An operating point with the amplifier at a rail gives a meaningless ENC.
-rest = printed_figure(log, "csa_rest_v")
-if not 0.45 < rest < 0.75:
-    sys.exit(f"noise_post: CSA output not at its operating point ({rest} V)")
+# out follows amp, which rests near vref (0.6 V), by one NMOS gate-source drop.
+rest = printed_figure(log, "out_rest_v")
+if not 0.15 < rest < 0.55:
+    sys.exit(f"noise_post: CSA follower output not at its operating point ({rest} V)")
 
 total, devices = parse_noise_totals(log)
 signal = printed_figure(log, "signal_v_per_e")

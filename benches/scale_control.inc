@@ -4,7 +4,7 @@
 .control
 * Steps are peak minus a baseline extrapolated from two points before the
 * charge, because the previous charge is still decaying.
-let amp = v(xdut.xcore.xcsa.amp)
+let amp = v(xdut.out)
 let step_volts = v(vhigh) - v(vlow)
 meas tran ref_b1 find amp at=0.575u
 meas tran ref_b2 find amp at=0.595u

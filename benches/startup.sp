@@ -39,21 +39,19 @@ Xdut in comp 0 0 0 0 0 trim4 vref vth
 Rtrim4      vddd        trim4  100
 Ccomp_load  comp        0  5f
 
-.nodeset v(xdut.xcore.xcsa.amp)=0.6
+.nodeset v(xdut.out)=0.3
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* operating point from a known good state, amp near vref
+* operating point from a known good state, out one gate drop below vref
 op
-let reference_amp_v = v(xdut.xcore.xcsa.amp)
 let reference_out_v = v(xdut.out)
-echo "reference_amp_v = $&reference_amp_v"
 echo "reference_out_v = $&reference_out_v"
 
-save v(xdut.out) v(xdut.xcore.xcsa.amp)
+save v(xdut.out)
 tran 2n 60u uic
-wrdata startup.txt v(xdut.out) v(xdut.xcore.xcsa.amp)
+wrdata startup.txt v(xdut.out)
 .endc
 .end

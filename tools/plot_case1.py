@@ -13,14 +13,14 @@ from geopixelfront.channel import ChannelRun  # noqa: E402
 
 folder, output = sys.argv[1], sys.argv[2]
 run = ChannelRun(folder, "hits.txt", ["t_case", "period"],
-                 ["v(xdut.xcore.xcsa.amp)", "v(xdut.outp)", "v(xdut.outn)"])
+                 ["v(xdut.out)", "v(xdut.outp)", "v(xdut.outn)"])
 start, period = run.parameters["t_case"], run.parameters["period"]
 window = (run.time > start - 0.1e-6) & (run.time < start + 3 * period)
 time_ns = (run.time[window] - start) * 1e9
 
 figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
-axes[0].plot(time_ns, run["v(xdut.xcore.xcsa.amp)"][window] * 1e3)
-axes[0].set_ylabel("CSA output (mV)")
+axes[0].plot(time_ns, run["v(xdut.out)"][window] * 1e3)
+axes[0].set_ylabel("CSA follower out (mV)")
 axes[1].plot(time_ns, (run["v(xdut.outp)"] - run["v(xdut.outn)"])[window] * 1e3)
 axes[1].axhline(0.0, color="grey", linewidth=0.5)
 axes[1].set_ylabel("outp - outn (mV)")
