@@ -50,18 +50,20 @@ XM4b   amp   pbias vdda  vdda sg13_lv_pmos w=1u    l=8u   ng=1  as=0.3e-12  ad=0
 XMsu   vdda  amp   in    vssa sg13_lv_nmos w=0.3u  l=2u   ng=1  as=0.1e-12  ad=0.1e-12  ps=1.3e-6  pd=1.3e-6   $ off by its body effect in operation
 
 * ----------------------------------------------------------------------------
-* Feedback capacitor, ten 2.5 fF units
+* Feedback capacitor, nine 2.5 fF units
 * ----------------------------------------------------------------------------
-XCf0   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf1   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf2   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf3   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf4   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf5   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf6   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf7   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf8   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
-XCf9   amp   fb    cap_cmim w=1.24e-6 l=1.24e-6
+* The drawn array adds about 0.19 fF of plate overlap to each unit and 1 fF
+* around it, so nine units give the 25 fF of Cf once extracted. The input is
+* on the top plate, away from the substrate.
+XCf0   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf1   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf2   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf3   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf4   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf5   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf6   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf7   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
+XCf8   fb    amp   cap_cmim w=1.24e-6 l=1.24e-6
 
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
