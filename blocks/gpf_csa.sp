@@ -82,13 +82,4 @@ XMf1   vdda  amp   out   vssa sg13_lv_nmos w=10u   l=4u   ng=2  as=2e-12    ad=2
 XMf2   vdda  vth   ref   vssa sg13_lv_nmos w=10u   l=4u   ng=2  as=2e-12    ad=2e-12    ps=14e-6   pd=14e-6    $ 40 um2 replica on vth
 XMs1   out   nbias vssa  vssa sg13_lv_nmos w=1u    l=10u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMnb
 XMs2   ref   nbias vssa  vssa sg13_lv_nmos w=1u    l=10u  ng=1  as=0.3e-12  ad=0.3e-12  ps=2.6e-6  pd=2.6e-6   $ copy of XMnb
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-Cw_in   in    vssa  5f
-Cw_amp  amp   vssa  5f
-Cw_fold fold  vssa  3f
-Cw_out  out   vssa  5f
-Cw_ref  ref   vssa  5f
 .ends gpf_csa

@@ -37,13 +37,5 @@ XMdlow1p  low_dly    gate_low   vddd    vddd  sg13_lv_pmos  w=0.3u   l=1u     as
 XMdlow2n  low_late   low_dly    vssa    vssa  sg13_lv_nmos  w=0.3u   l=1u     as=0.1p   ad=0.1p   ps=1.28u  pd=1.28u
 XMdlow2p  low_late   low_dly    vddd    vddd  sg13_lv_pmos  w=0.3u   l=1u     as=0.1p   ad=0.1p   ps=1.28u  pd=1.28u
 
-* wire estimates
-Cw_out       out        vssa  2f
-Cw_plate     plate      vssa  1f
-Cw_strobe_b  strobe_b   vssa  1f
-Cw_gate_high gate_high  vssa  1f
-Cw_gate_low  gate_low   vssa  1f
-Cw_high_late high_late  vssa  0.5f
-Cw_low_late  low_late   vssa  0.5f
 
 .ends gpf_injector
