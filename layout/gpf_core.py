@@ -1,7 +1,6 @@
 # ============================================================================
 # gpf_core.py    Drawing of gpf_core from the kit's PCells
 # ============================================================================
-import os
 import sys
 
 import klayout.db as db
@@ -33,8 +32,6 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUT_ABOVE = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4", "metal5": "topvia1"}
 SPACE = {"poly": 0.18, "metal1": 0.18, "metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.21,
          "topmetal1": 1.64}
-WIDE_SPACE = {"metal1": (0.3, 0.22), "metal2": (0.39, 0.24), "metal3": (0.39, 0.24), "metal4": (0.39, 0.24),
-              "metal5": (0.39, 0.24)}
 
 GRID = 0.005
 
@@ -255,7 +252,8 @@ class Mos:
 class Channel:
     def __init__(self, drawing, y, nets, pitch=0.5, width=0.2):
         self.drawing, self.y, self.pitch, self.width = drawing, y, pitch, width
-        self.tracks = {net: y + index * pitch for index, net in enumerate(nets)}
+        # None leaves a track empty, to keep quiet distance around a net
+        self.tracks = {net: y + index * pitch for index, net in enumerate(nets) if net is not None}
         self.spans = {}
         self.top = y + (len(nets) - 1) * pitch
 
@@ -523,7 +521,7 @@ row8.mos("XMsu", 0.3, 2, 1, 72.3, "in", "vdda", "amp")
 row8.finish([10.0, 30.0, 50.5])
 ch7.drops(row8.down())
 
-ch8 = channel_over(row8.top, ["ktail", "kmir", "vssa", "in", "vdda"])
+ch8 = channel_over(row8.top, ["ktail", "kmir", "vssa", None, "in", None, "vdda"])
 ch8.drops(row8.up())
 
 # ----------------------------------------------------------------------------
@@ -557,20 +555,25 @@ ch10.drops(row10.up())
 # MIM array: Cf (ten units), Cinj and a ring of dummies
 # ----------------------------------------------------------------------------
 # Every unit is the same cap_cmim with a 1.64 um TopMetal1 plate and a strap
-# of the same width to its bus, so Cf and Cinj see the same fringe. The
-# bottom plates of the inner row carry in and lie between dummies on vssa.
+# of the same width, so Cf and Cinj see the same overlap of the top plate on
+# Metal5. The bottom plates of the inner row carry in and lie between
+# dummies on vssa. A dummy sits between the Cf units and Cinj, so the amp bus
+# does not end next to the Cinj top plate.
 PITCH_X   = 3.28
-COLUMNS   = 13
 ARRAY_X   = 81.0
 ROW_IN    = ch8.track("in") + 0.92
+BUS       = 2.46      # strap length above the inner row's centre
 ROW_SOUTH = ROW_IN - 5.52
-ROW_NORTH = ROW_IN + 6.56
-column_x  = [ARRAY_X + PITCH_X * index for index in range(COLUMNS)]
+ROW_NORTH = ROW_IN + BUS + 4.10
 PLATE     = 1.22      # half side of a unit's Metal5 bottom plate
 HALF      = MIM_TOP / 2
 
-inner = ["dummy"] + ["cf"] * 10 + ["cinj"] + ["dummy"]
+inner = ["dummy"] + ["cf"] * 10 + ["dummy", "cinj", "dummy"]
+column_x = [ARRAY_X + PITCH_X * index for index in range(len(inner))]
 unit_nets = {"dummy": ("vssa", "vssa"), "cf": ("amp", "in"), "cinj": ("in", "plate")}
+cinj_x = column_x[inner.index("cinj")]
+gap_x = cinj_x - PITCH_X / 2
+bus_y = ROW_IN + BUS + 0.82
 
 for x in column_x:
     for y in (ROW_SOUTH, ROW_NORTH):
@@ -583,7 +586,7 @@ for x, role in zip(column_x, inner):
         draw.rect("topmetal1", x - HALF, ROW_SOUTH + 3.06, x + HALF, ROW_IN - HALF, "vssa")
         draw.rect("metal5", x - 0.25, ROW_SOUTH + PLATE, x + 0.25, ROW_IN - PLATE, "vssa")
     else:
-        draw.rect("topmetal1", x - HALF, ROW_IN + HALF, x + HALF, ROW_IN + 2.46, top)
+        draw.rect("topmetal1", x - HALF, ROW_IN + HALF, x + HALF, ROW_IN + BUS, top)
 
 # dummy buses, tied to their plates east of the array
 east = column_x[-1] + 2.2
@@ -597,28 +600,30 @@ draw.rect("metal5", east - 0.31, ROW_SOUTH - 0.25, east + 0.31, ROW_NORTH + 2.55
 
 # amp bus over the ten Cf units, taken down west of the array
 amp_x = column_x[0] - 2.2
-draw.rect("topmetal1", column_x[0] - 2.9, ROW_IN + 2.46, column_x[10] + HALF, ROW_IN + 4.10, "amp")
-draw.stack(amp_x, ROW_IN + 3.28, "metal4", "topmetal1", "amp")
+draw.rect("topmetal1", column_x[0] - 2.9, ROW_IN + BUS, column_x[10] + HALF, ROW_IN + BUS + 1.64, "amp")
+draw.stack(amp_x, bus_y, "metal4", "topmetal1", "amp")
 
-# in: bottom plates bridged, joined to the Cinj top plate between columns 10 and 11
-draw.rect("topmetal1", column_x[11] - HALF, ROW_IN + 2.46, column_x[11] + HALF, ROW_IN + 4.10, "in")
-for left, right in zip(column_x[1:10], column_x[2:11]):
-    draw.rect("metal5", left + PLATE, ROW_IN - 0.25, right - PLATE, ROW_IN + 0.25, "in")
-riser = column_x[10] + PITCH_X / 2
-draw.rect("metal5", column_x[10] + PLATE - 0.2, ROW_IN - 0.25, riser + 0.15, ROW_IN + 0.25, "in")
-draw.rect("metal5", riser - 0.15, ROW_IN - 0.25, riser + 0.15, ROW_IN + 3.59, "in")
-draw.stack(column_x[11], ROW_IN + 3.28, "metal5", "topmetal1", "in")
-draw.rect("metal5", riser - 0.15, ROW_IN + 2.97, column_x[11] + 0.31, ROW_IN + 3.59, "in")
+# in: bottom plates joined on Metal4 under their south margins, since
+# Metal5 bridges would pass between the amp plates
+for x in column_x[1:11]:
+    draw.stack(x, ROW_IN - 0.92, "metal4", "metal5", "in")
+draw.hline("metal4", column_x[1] - 0.92, gap_x, ROW_IN - 0.92, 0.3, "in")
 in_exit = (column_x[1] - 0.92, ROW_IN - 0.92)
 draw.stack(*in_exit, "metal3", "metal5", "in")
 ch8.reach("in", in_exit[0])
 
+# Cinj top plate down its own strap, then through the gap west of Cinj
+draw.rect("topmetal1", cinj_x - HALF, ROW_IN + BUS, cinj_x + HALF, ROW_IN + BUS + 1.64, "in")
+draw.stack(cinj_x, bus_y, "metal4", "topmetal1", "in")
+draw.hline("metal4", gap_x, cinj_x, bus_y, 0.3, "in")
+draw.vline("metal4", gap_x, ROW_IN - 0.92, bus_y, 0.3, "in")
+
 # plate of Cinj, taken down under the south dummies
-plate_exit = (column_x[11], ROW_IN - 0.92)
+plate_exit = (cinj_x, ROW_IN - 0.92)
 draw.stack(*plate_exit, "metal4", "metal5", "plate")
 
 # amp down to the top channel
-draw.vline("metal4", amp_x, ROW_IN + 3.28, ch10.track("amp"), 0.2, "amp", ends=0.145)
+draw.vline("metal4", amp_x, ROW_IN + BUS + 0.82, ch10.track("amp"), 0.2, "amp", ends=0.145)
 draw.cut("metal3", amp_x, ch10.track("amp"), "amp")
 ch10.reach("amp", amp_x)
 
@@ -755,10 +760,14 @@ for net in ("vhigh", "vlow"):
     draw.label("metal3", east, chi1.track(net), net)
 draw.label("metal4", injector_x["vddd"], injector_spans["vddd"][0], "vddd")
 
+# ----------------------------------------------------------------------------
+# Own check and output
+# ----------------------------------------------------------------------------
+# Shapes are drawn with their nets, so a short or a spacing error between two
+# nets is caught here before the kit's decks run.
 faults = draw.spacing_faults()
-print("\n".join(faults) if faults else "no spacing faults")
+if faults:
+    print("\n".join(faults))
+    sys.exit(1)
 output = globals().get("output", "build/gds/gpf_core.gds")
 draw.layout.write(output)
-for index, channel in enumerate(channels):
-    print(index, round(channel.y, 2), round(channel.top, 2), channel.tracks)
-print("rows", [round(r.y, 2) for r in (row1, row2, row3, row4, row6, row7, row8, row9, row10)])
