@@ -9,6 +9,10 @@ IVERILOG   ?= iverilog
 VVP        ?= vvp
 SIGNOFF    ?= signoff
 CONFIG     := signoff/geopixelfront.toml
+CORE       := signoff/core.toml
+KLAYOUT    ?= klayout
+KIT_LAYOUT  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS   := build/gds/gpf_core.gds
 
 RTL        := rtl/gpf_logic.sv
 WRAPPER    := benches/gpf_logic_cosim.sv
@@ -22,9 +26,9 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv test test-python test-logic test-blocks spread signoff check pending clean
+.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks spread signoff check pending clean
 
-all: logic venv build/plots/case1_tt.png
+all: logic venv layout build/plots/case1_tt.png
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -47,6 +51,22 @@ build/logic/gpf_logic_tb_i%.vvp: $(RTL) $(LOGIC_TB) | build/logic
 	  -Pgpf_logic_tb.INJECTIONS=$(word 1,$(subst _s, ,$*)) \
 	  -Pgpf_logic_tb.SETTLE=$(word 2,$(subst _s, ,$*)) \
 	  -o $@ $(RTL) $(LOGIC_TB)
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+# KLAYOUT_PATH must be set on the same line, or the kit's PCells are missing
+$(CORE_GDS): layout/gpf_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_LAYOUT) $(KLAYOUT) -zz -rd output=$@ -r layout/gpf_core.py
+
+# the committed picture, renewed by hand after a change of the drawing
+plot-layout: $(CORE_GDS)
+	KLAYOUT_PATH=$(KIT_LAYOUT) $(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=doc/plots/gpf_core_layout.png \
+	  -r tools/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -100,8 +120,11 @@ spread: venv
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: logic venv
-	$(SIGNOFF) run $(CONFIG)
+signoff: logic venv layout
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
