@@ -149,13 +149,12 @@ class Drawing:
 # MOS transistor with its gate bar and Metal2 pins
 # ----------------------------------------------------------------------------
 class Mos:
-    """A kit nmos or pmos. Strips alternate source, drain; the gate bar lies
-    below the channel and every terminal leaves on Metal2 (drains and sources
-    up, the gate down). flip mirrors the device about its x axis."""
+    """A kit nmos or pmos whose strips alternate between source and drain.
+    The gate bar lies below the channel. Every terminal leaves on Metal2,
+    sources and drains up and the gate down, and flip mirrors all of it."""
 
     def __init__(self, drawing, name, kind, w, l, ng, x, y, source, drain, gate, flip=False, gate_x=None):
-        self.drawing, self.name, self.kind = drawing, name, kind
-        self.nets = {"s": source, "d": drain, "g": gate}
+        self.drawing, self.name = drawing, name
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
         cell = drawing.pcell(kind, params)
         activ = drawing.shapes_of(cell, "activ")
@@ -174,7 +173,6 @@ class Mos:
         strips = [self.local * box for box in drawing.shapes_of(cell, "metal1")]
         fingers = [self.local * box for box in drawing.shapes_of(cell, "poly")]
         self.pins = []
-        self.strips, self.fingers = strips, fingers
 
         # source and drain strips
         for index, strip in enumerate(strips):
@@ -228,7 +226,7 @@ class Mos:
                                    net))
 
     def to_global(self, local_box):
-        # local coordinates have the channel's lower left corner at 0, 0
+        # local coordinates have the active area's lower left corner at 0, 0
         flip = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(*self.origin))
         return flip * local_box
 
@@ -237,9 +235,6 @@ class Mos:
         if self.flip:
             direction = "down" if direction == "up" else "up"
         self.pins.append(Pin(net, point.x, point.y, direction, self.name))
-
-    def pins_of(self, net):
-        return [pin for pin in self.pins if pin.net == net]
 
     @property
     def right(self):
@@ -324,7 +319,7 @@ MIM_TOP = 1.64      # TopMetal1 plate, widened to the minimum width
 
 
 def mim_unit(drawing, x, y, top, bottom):
-    """A cap_cmim unit centred on x, y. Returns the centre."""
+    """A cap_cmim unit centred on x, y, with its top plate widened."""
     cell = drawing.pcell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"})
     drawing.place(cell, db.DTrans(db.DVector(x - MIM_SIDE / 2, y - MIM_SIDE / 2)))
     half = MIM_TOP / 2
@@ -391,9 +386,10 @@ class Row:
 
 
 def resistor_row(drawing, x, y, length, count, first, second, pitch=1.5):
-    """count straight rppd segments in series, stacked upwards from y, joined
-    at alternate ends on Metal1. Both terminals leave from the west heads as
-    Metal2 pins going up; the first one through a Metal1 stub further west."""
+    """count straight rppd segments in series, stacked upwards from y and
+    joined at alternate ends on Metal1. The terminals leave as Metal2 pins
+    going up, the first one from a Metal1 stub west of the lowest head. The
+    LVS merges the segments into one resistor of their summed length."""
     heads = [rppd_segment(drawing, x, y + index * pitch, length, None, None) for index in range(count)]
     nets = [first] + [f"{first}_{index}" for index in range(1, count)] + [second]
     for index, (west, east) in enumerate(heads):
@@ -481,7 +477,7 @@ row4.mos("XMf1b", 5, 4, 1, 80.7, "out", "vdda", "amp")
 row4.finish([36.0, 73.0])
 ch3.drops(row4.down())
 
-ch4 = channel_over(row4.top, ["fold", "vssa", "vdda", "out", "ref"])
+ch4 = channel_over(row4.top, ["fold", "vssa", "out", "vdda", "ref"])
 ch4.drops(row4.up())
 
 # ----------------------------------------------------------------------------
@@ -505,7 +501,7 @@ row7.mos("XMkd", 0.15, 40, 1, 41.74, "vssa", "ifeedback", "ifeedback")
 row7.finish([10.0, 50.0])
 ch6.drops(row7.down())
 
-ch7 = channel_over(row7.top, ["nbias", "vnb", "vssa", "ifeedback", "amp", "vref"])
+ch7 = channel_over(row7.top, ["ifeedback", "nbias", "vnb", "vssa", "amp", "vref"])
 ch7.drops(row7.up())
 
 # ----------------------------------------------------------------------------
@@ -548,7 +544,7 @@ row10.mos("XMcn", 10, 10, 1, 62.4, "vdda", "vdda", "nbias")
 row10.finish([38.5, 61.9])
 ch9.drops(row10.down())
 
-ch10 = channel_over(row10.top, ["vdda", "ibias", "vcraw", "amp"])
+ch10 = channel_over(row10.top, ["vdda", "ibias", "vcraw", None, "amp"])
 ch10.drops(row10.up())
 
 # ----------------------------------------------------------------------------
@@ -715,10 +711,14 @@ for net in ("vhigh", "vlow"):
 # ----------------------------------------------------------------------------
 # Spines between channels
 # ----------------------------------------------------------------------------
-SPINES = ["vssa", "vdda", "nbias", "fold", "out", "ref", "vnb", "vcasn", "vcraw", "pbias", "ibias",
+SPINES = ["vssa", "vdda", "nbias", "fold", "vnb", "vcasn", "vcraw", "pbias", "ibias",
           "ifeedback", "kmir"]
 spine_x = {net: -1.0 - 0.6 * index for index, net in enumerate(SPINES)}
 spine_x["amp"] = 41.6
+
+# out and ref join next to their followers, away from fold and from each other
+spine_x["out"] = 85.0
+spine_x["ref"] = 86.4
 
 
 def spine(net, x):
