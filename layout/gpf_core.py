@@ -328,6 +328,20 @@ def mim_unit(drawing, x, y, top, bottom):
                                             x + MIM_SIDE / 2 + 0.6, y + MIM_SIDE / 2 + 0.6), bottom))
 
 
+def mim_capacitor(drawing, x, y, width, length, top, bottom, exit_x):
+    """A cap_cmim of width by length with its lower left MIM corner at x, y.
+    Its top plate leaves east on TopMetal1 to a TopVia1 at exit_x, and the
+    centre height of that exit is returned. The LVS compares MIM area, so the
+    aspect can follow the free space."""
+    cell = drawing.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    drawing.place(cell, db.DTrans(db.DVector(x, y)))
+    drawing.owned.append(("metal5", db.DBox(x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6), bottom))
+    middle = y + length / 2
+    drawing.rect("topmetal1", x + width - 1.0, middle - 0.82, exit_x + 0.6, middle + 0.82, top)
+    drawing.stack(exit_x, middle, "metal4", "topmetal1", top)
+    return middle
+
+
 def rppd_segment(drawing, x, y, length, first, second):
     """A straight rppd of 0.5 um width lying along x from x to x + length.
     Returns the Metal1 head centres (first end, second end)."""
@@ -436,7 +450,7 @@ def next_row(channel):
 
 
 # ----------------------------------------------------------------------------
-# Fold sink and current sinks
+# Input device and fold: the fold sink XM2 in four rows, its copies, the cascode
 # ----------------------------------------------------------------------------
 ch0 = Channel(draw, 0.0, ["vssa", "nbias"])
 channels.append(ch0)
@@ -467,7 +481,7 @@ ch2.drops(row3.down())
 ch3 = channel_over(row3.top, ["vnb", "fold", "vssa", "amp", "nbias", "vth"])
 ch3.drops(row3.up())
 
-# followers interdigitated, XMf1 outside and XMf2 inside
+# followers interdigitated, XMf1 outside and XMf2 inside, beside the last sink row
 row4 = Row(draw, next_row(ch3))
 row4.mos("XM2d", 6, 10, 6, 0.0, "vssa", "fold", "nbias")
 row4.mos("XMf1a", 5, 4, 1, 63.6, "out", "vdda", "amp")
@@ -481,7 +495,7 @@ ch4 = channel_over(row4.top, ["fold", "vssa", "out", "vdda", "ref"])
 ch4.drops(row4.up())
 
 # ----------------------------------------------------------------------------
-# Bias and filters
+# Bias and filters: fold-bias resistor and MOS resistors
 # ----------------------------------------------------------------------------
 resistor_pins, resistor_top = resistor_row(draw, 1.0, next_row(ch4) - 1.0, 72.0, 4, "vcraw", "vnb")
 ch5 = channel_over(resistor_top, ["vcraw", "vnb", "vssa", "vdda"])
@@ -521,7 +535,7 @@ ch8 = channel_over(row8.top, ["ktail", "kmir", "vssa", None, "in", None, "vdda"]
 ch8.drops(row8.up())
 
 # ----------------------------------------------------------------------------
-# Input device, slow mirror and pmos bias
+# Input device, slow mirror, pmos bias and the MOS filter capacitors
 # ----------------------------------------------------------------------------
 row9 = Row(draw, next_row(ch8), pmos=True, tie="vdda")
 row9.mos("XMrpp", 0.15, 40, 1, 0.0, "pbias", "ibias", "vssa")
@@ -626,15 +640,8 @@ ch10.reach("amp", amp_x)
 # ----------------------------------------------------------------------------
 # Slow mirror capacitor XCkm, 100 um2, over the pmos bias devices
 # ----------------------------------------------------------------------------
-CKM_W, CKM_L = 16.0, 6.25
-ckm_x, ckm_y = 0.9, 71.6
-cell = draw.pcell("cmim", {"w": f"{CKM_W:g}u", "l": f"{CKM_L:g}u"})
-draw.place(cell, db.DTrans(db.DVector(ckm_x, ckm_y)))
-draw.owned.append(("metal5", db.DBox(ckm_x - 0.6, ckm_y - 0.6, ckm_x + CKM_W + 0.6, ckm_y + CKM_L + 0.6), "kmir"))
-ckm_mid = ckm_y + CKM_L / 2
-draw.rect("topmetal1", ckm_x + CKM_W - 1.0, ckm_mid - 0.82, ckm_x + CKM_W + 2.7, ckm_mid + 0.82, "vdda")
-ckm_via = ckm_x + CKM_W + 2.1
-draw.stack(ckm_via, ckm_mid, "metal4", "topmetal1", "vdda")
+ckm_x, ckm_via = 0.9, 19.0
+ckm_mid = mim_capacitor(draw, ckm_x, 71.6, 16.0, 6.25, "vdda", "kmir", ckm_via)
 draw.vline("metal4", ckm_via, ckm_mid, ch10.track("vdda"), 0.2, "vdda", ends=0.145)
 draw.cut("metal3", ckm_via, ch10.track("vdda"), "vdda")
 ch10.reach("vdda", ckm_via)

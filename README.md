@@ -31,11 +31,19 @@ rppd devices, for 1.08 to 1.32 V and -20 to 70 C.
 
 This is the first cut of the whole channel on schematics. Every transistor row
 of the specification has its bench and is met at every corner on the schematic
-(section 3). The core is not drawn yet, so the rows that the specification
-states on the extracted core (ENC and time walk) are judged on the schematic
-core for now. The Python model, the model and agreement benches, the logic's
-own benches, the OpenROAD flow, the drawn core, the planted faults and the
-datasheet are not built yet. Each stands in `signoff/pending`, which CI prints.
+(section 3). The core is drawn by `layout/gpf_core.py` and passes the kit's
+DRC and LVS in `signoff/core.toml`, but the channel's configuration does not
+use its extraction yet, so the rows that the specification states on the
+extracted core (ENC and time walk) are judged on the schematic core for now.
+The Python model, the model and agreement benches, the logic's own benches,
+the OpenROAD flow, three of the four planted faults and the datasheet are not
+built yet. Each stands in `signoff/pending`, which CI prints.
+
+The drawn core is shown in `doc/plots/gpf_core_layout.png`, which
+`tools/plot_layout.py` made (`make plot-layout`). Its extraction adds 2.9 fF
+of top-plate overlap and wiring across Cf, so the charge gain at the amplifier
+output is 5.16 uV/e at ss_cold, below the core's own bound of 5.45 uV/e, and
+that row stands in `signoff/pending`.
 
 ## 2. Blocks
 
@@ -45,7 +53,7 @@ The blocks below are each one subcircuit in `blocks/`. The ports are in order.
 |---|---|---|
 | gpf_csa | in fb out ref vref vth ibias ifeedback vdda vssa | CSA, Krummenacher feedback into fb, main and replica followers |
 | gpf_injector | out strobe vhigh vlow vddd vssa | 2.5 fF MIM whose bottom plate moves from vhigh to vlow while strobe is high |
-| gpf_core | in out ref vref vth ibias ifeedback strobe vhigh vlow vdda vddd vssa | gpf_csa and gpf_injector, fb joined to in (the block to be drawn) |
+| gpf_core | in out ref vref vth ibias ifeedback strobe vhigh vlow vdda vddd vssa | gpf_csa and gpf_injector, fb joined to in (drawn by layout/gpf_core.py) |
 | gpf_gain_stage | inp inn outp outn ibias vdda vssa | PMOS pair, split tails, rppd and MIM degeneration, rppd loads |
 | gpf_trim_dac | outp outn trim0 trim1 trim2 trim3 trim4 ibias vdda vddd vssa | 1, 2, 4, 8 and 16 units of 2.5 nA, a high bit steers into outn |
 | gpf_comparator | inp inn out ibias vdda vssa | continuous-time comparator, out high when inp is above inn |
@@ -121,16 +129,19 @@ gain-stage output, divided by the peak of a 100 e transient in the same deck.
 The project needs these tools on PATH: `signoff` (the sign-off command; only
 its final line `SIGNOFF PASS` counts as signed off), ngspice 45 with the
 XSPICE code models and Icarus Verilog's `ivlng` library, Icarus Verilog
-(`iverilog`, `vvp`), Python 3 with `venv`, and the IHP SG13G2 PDK under
+(`iverilog`, `vvp`), KLayout (`klayout`, which draws the core with the kit's
+PCells), Magic and netgen (used by `signoff`), Python 3 with `venv`, and the IHP SG13G2 PDK under
 `$PDK_ROOT`. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into `build/venv` from `requirements.txt`.
 
 Two commands set up and exercise a fresh machine:
 
     make          # builds the logic for d_cosim, simulates case 1 on the channel at tt, writes build/plots/case1_tt.png
-    make check    # builds, runs the tests and block checks, runs signoff on signoff/geopixelfront.toml, prints signoff/pending
+    make check    # builds, runs the tests and block checks, runs signoff on signoff/geopixelfront.toml and signoff/core.toml, prints signoff/pending
 
-`.ci/run` installs what it needs and runs `make check`. While working,
+`make layout` writes the core's GDS to `build/gds/gpf_core.gds`, and
+`signoff extract signoff/core.toml gpf_core` writes its extracted netlist to
+`build/extracted/gpf_core.spice`. `.ci/run` installs what it needs and runs `make check`. While working,
 `signoff sim signoff/geopixelfront.toml BENCH --corner tt` runs one bench at
 one corner.
 
@@ -139,9 +150,11 @@ one corner.
 | Folder | Contents |
 |---|---|
 | blocks/ | analog subcircuits |
+| layout/ | klayout.db script that draws gpf_core |
 | rtl/ | synthesisable logic |
 | benches/ | ngspice decks of the specification rows, their shared parts, post scripts and the d_cosim wrapper |
 | src/geopixelfront/ | measurement code: pulse counting, staircase threshold, injection scale, Tian's loop gain, ENC shares |
-| tests/ | tests of the measurement code, the logic testbench, and block checks outside the rows |
+| tests/ | tests of the measurement code, the logic testbench, block checks outside the rows, and planted faults |
+| tools/ | plot scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |
