@@ -478,7 +478,7 @@ row3.mos("XM3", 4, 0.5, 1, 75.3, "fold", "amp", "vcasn")
 row3.finish([36.0, 70.0])
 ch2.drops(row3.down())
 
-ch3 = channel_over(row3.top, ["vnb", "fold", "vssa", "amp", "nbias", "vth"])
+ch3 = channel_over(row3.top, ["vnb", None, "fold", "vssa", "amp", "nbias", "vth"])
 ch3.drops(row3.up())
 
 # followers interdigitated, XMf1 outside and XMf2 inside, beside the last sink row
@@ -531,7 +531,7 @@ row8.mos("XMsu", 0.3, 2, 1, 72.3, "in", "vdda", "amp")
 row8.finish([10.0, 30.0, 50.5])
 ch7.drops(row8.down())
 
-ch8 = channel_over(row8.top, ["ktail", "kmir", "vssa", None, "in", None, "vdda"])
+ch8 = channel_over(row8.top, ["ktail", "vssa", "kmir", None, "in", None, "vdda"])
 ch8.drops(row8.up())
 
 # ----------------------------------------------------------------------------
@@ -545,7 +545,7 @@ row9.mos("XM1", 40, 0.35, 8, 70.0, "vdda", "fold", "in")
 row9.finish([30.0])
 ch8.drops(row9.down())
 
-ch9 = channel_over(row9.top, ["fold", "kmir", "vdda", "pbias", "ibias", "vcasn", "nbias"])
+ch9 = channel_over(row9.top, ["fold", "vdda", "kmir", None, "pbias", "ibias", "vcasn", "nbias"])
 ch9.drops(row9.up())
 row10 = Row(draw, next_row(ch9), pmos=True, tie="vdda")
 row10.mos("XMpb", 1, 8, 1, 0.0, "vdda", "ibias", "ibias")
@@ -718,10 +718,13 @@ for net in ("vhigh", "vlow"):
 # ----------------------------------------------------------------------------
 # Spines between channels
 # ----------------------------------------------------------------------------
-SPINES = ["vssa", "vdda", "nbias", "fold", "vnb", "vcasn", "vcraw", "pbias", "ibias",
+SPINES = ["vssa", "vdda", "nbias", "vnb", "vcasn", "vcraw", "pbias", "ibias",
           "ifeedback", "kmir"]
 spine_x = {net: -1.0 - 0.6 * index for index, net in enumerate(SPINES)}
 spine_x["amp"] = 41.6
+
+# fold joins west of the input pair's in track, so its ch9 track stays short
+spine_x["fold"] = 56.5
 
 # out and ref join next to their followers, away from fold and from each other
 spine_x["out"] = 85.0

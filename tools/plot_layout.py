@@ -1,8 +1,9 @@
 # ============================================================================
 # plot_layout.py    Picture of a drawn cell for the documents
 # ============================================================================
-# Run as klayout -zz -rd gds=FILE -rd png=FILE -r tools/plot_layout.py, with
-# KLAYOUT_PATH on the kit's klayout folder for its layer colours.
+# This script made doc/plots/gpf_core_layout.png from build/gds/gpf_core.gds
+# (make plot-layout). It runs as klayout -zz -rd gds=FILE -rd png=FILE -r
+# tools/plot_layout.py.
 import os
 
 import klayout.db as db

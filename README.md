@@ -42,7 +42,7 @@ built yet. Each stands in `signoff/pending`, which CI prints.
 The drawn core is shown in `doc/plots/gpf_core_layout.png`, which
 `tools/plot_layout.py` made (`make plot-layout`). Its extraction adds 2.9 fF
 of top-plate overlap and wiring across Cf, so the charge gain at the amplifier
-output is 5.16 uV/e at ss_cold, below the core's own bound of 5.45 uV/e, and
+output is 5.12 uV/e at ss_cold, below the core's own bound of 5.45 uV/e, and
 that row stands in `signoff/pending`.
 
 ## 2. Blocks
