@@ -185,3 +185,13 @@ after the supply ramp took 48.2 us at ss_cold against the specification's
 50 us. 330 fF took 39.8 us. The capacitor is 250 fF, which settles in
 31.8 us at ss_cold.
 
+17. Merged Via2 cuts on the kf track
+====================================
+
+The kit's DRC of the core redrawn for the return path (`signoff run
+signoff/core.toml`, drawn layout, no corner) reported V2.a at the kf track.
+The drain of XMk3 rises to that track from below and a drain of XMkp6 drops
+to it from above, and their cuts landed 60 nm apart and merged into one
+0.25 um shape. The drawing script checks spacing only between shapes of
+different nets, so it passed the layout. XMkp6 was moved by 60 nm, and both
+drains now share one cut.

@@ -151,9 +151,13 @@ class Drawing:
 class Mos:
     """A kit nmos or pmos whose strips alternate between source and drain.
     The gate bar lies below the channel. Every terminal leaves on Metal2,
-    sources and drains up and the gate down, and flip mirrors all of it."""
+    sources and drains up and the gate down, and flip mirrors all of it.
+    A diode joins its drain strips to the gate pad on Metal1 and has no gate
+    pin. A gate taken through leaves on the side of the sources and drains,
+    across the channel between two strips."""
 
-    def __init__(self, drawing, name, kind, w, l, ng, x, y, source, drain, gate, flip=False, gate_x=None):
+    def __init__(self, drawing, name, kind, w, l, ng, x, y, source, drain, gate, flip=False, gate_x=None,
+                 diode=False, through=False):
         self.drawing, self.name = drawing, name
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
         cell = drawing.pcell(kind, params)
@@ -206,15 +210,24 @@ class Mos:
         pad_left = min(min(centres) - 0.13, (xa + xb) / 2 - 0.2)
         pad_right = max(max(centres) + 0.13, (xa + xb) / 2 + 0.2)
         self.gate_span = (pad_left + 0.145, pad_right - 0.145)
+
+        # diode: drain strips down to the gate pad
+        if diode:
+            for strip in strips[1::2]:
+                self.box("metal1", strip.left, -0.57, strip.right, strip.bottom, gate)
+                pad_left, pad_right = min(pad_left, strip.left), max(pad_right, strip.right)
         self.box("metal1", pad_left, -0.57, pad_right, -0.31, gate)
+        drawing.devices.append(self)
+        if diode:
+            return
+
         if gate_x is None:
             gx = (pad_left + pad_right) / 2
         else:
             gx = min(max(gate_x, self.gate_span[0]), self.gate_span[1])
         self.box("via1", gx - 0.095, -0.44 - 0.095, gx + 0.095, -0.44 + 0.095, None)
         self.box("metal2", gx - 0.1, -0.44 - 0.145, gx + 0.1, -0.44 + 0.145, gate)
-        self.pin(gate, gx, -0.44, "down")
-        drawing.devices.append(self)
+        self.pin(gate, gx, -0.44, "up" if through else "down")
 
     def box(self, layer, x1, y1, x2, y2, net):
         box = self.to_global(db.DBox(x1, y1, x2, y2))
@@ -312,7 +325,7 @@ def tie_strip(drawing, x1, x2, y, net, substrate=True, pins=(), direction="down"
 
 
 # ----------------------------------------------------------------------------
-# MIM unit and poly resistor
+# MIM capacitors
 # ----------------------------------------------------------------------------
 MIM_SIDE = 1.24
 MIM_TOP = 1.64      # TopMetal1 plate, widened to the minimum width
@@ -328,31 +341,26 @@ def mim_unit(drawing, x, y, top, bottom):
                                             x + MIM_SIDE / 2 + 0.6, y + MIM_SIDE / 2 + 0.6), bottom))
 
 
-def mim_capacitor(drawing, x, y, width, length, top, bottom, exit_x):
-    """A cap_cmim of width by length with its lower left MIM corner at x, y.
-    Its top plate leaves east on TopMetal1 to a TopVia1 at exit_x, and the
-    centre height of that exit is returned. The LVS compares MIM area, so the
-    aspect can follow the free space."""
-    cell = drawing.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
+def mim_capacitor(drawing, x, y, side, top, bottom):
+    """A square cap_cmim with its lower left MIM corner at x, y. Returns the
+    MIM as a box."""
+    cell = drawing.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
     drawing.place(cell, db.DTrans(db.DVector(x, y)))
-    drawing.owned.append(("metal5", db.DBox(x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6), bottom))
-    middle = y + length / 2
-    drawing.rect("topmetal1", x + width - 1.0, middle - 0.82, exit_x + 0.6, middle + 0.82, top)
-    drawing.stack(exit_x, middle, "metal4", "topmetal1", top)
-    return middle
+    drawing.owned.append(("metal5", db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6), bottom))
+    drawing.owned.append(("topmetal1", db.DBox(x + 0.09, y + 0.09, x + side - 0.09, y + side - 0.09), top))
+    return db.DBox(x, y, x + side, y + side)
 
 
-def rppd_segment(drawing, x, y, length, first, second):
-    """A straight rppd of 0.5 um width lying along x from x to x + length.
-    Returns the Metal1 head centres (first end, second end)."""
-    cell = drawing.pcell("rppd", {"w": "0.5u", "l": f"{length:g}u", "b": 0})
-    # the PCell runs along y from 0 to length, centred on x = 0.25; turned left it runs along -x
-    drawing.place(cell, db.DTrans(db.DTrans.R270, db.DVector(x, y + 0.25)))
-    heads = ((x - 0.28, y), (x + length + 0.28, y))
-    for (hx, hy), net in zip(heads, (first, second)):
-        if net is not None:
-            drawing.owned.append(("metal1", db.DBox(hx - 0.15, hy - 0.23, hx + 0.15, hy + 0.23), net))
-    return heads
+def top_exit(drawing, mim, x, y, net):
+    """The top plate taken sideways on TopMetal1 to a via stack down to
+    Metal4 at x, y. Its pad keeps the 1.64 um TopMetal1 space to a
+    neighbouring top plate when x lies 1.77 um or more beyond that
+    neighbour's Metal5."""
+    if x > mim.right:
+        drawing.rect("topmetal1", mim.right - 1.0, y - 0.82, x, y + 0.82, net)
+    else:
+        drawing.rect("topmetal1", x, y - 0.82, mim.left + 1.0, y + 0.82, net)
+    drawing.stack(x, y, "metal4", "topmetal1", net)
 
 
 # ----------------------------------------------------------------------------
@@ -366,9 +374,10 @@ class Row:
         self.drawing, self.y, self.pmos, self.tie = drawing, y, pmos, tie
         self.devices, self.pins = [], []
 
-    def mos(self, name, w, l, ng, x, source, drain, gate, flip=False, gate_x=None):
+    def mos(self, name, w, l, ng, x, source, drain, gate, flip=False, gate_x=None, diode=False, through=False):
         kind = "pmos" if self.pmos else "nmos"
-        device = Mos(self.drawing, name, kind, w, l, ng, x, self.y, source, drain, gate, flip, gate_x)
+        device = Mos(self.drawing, name, kind, w, l, ng, x, self.y, source, drain, gate, flip, gate_x, diode,
+                     through)
         self.devices.append(device)
         self.pins += device.pins
         return device
@@ -385,9 +394,10 @@ class Row:
     def top(self):
         return max(self.y + device.height + (0.6 if device.flip else 0.0) for device in self.devices)
 
-    def finish(self, ties):
-        """The tie strip under the row, with Metal2 pins at the x positions in ties."""
-        x1, x2 = self.left - 0.3, self.right + 0.3
+    def finish(self, ties, reach=0.0):
+        """The tie strip under the row, reaching further west by reach, with
+        Metal2 pins at the x positions in ties."""
+        x1, x2 = self.left - 0.3 - reach, self.right + 0.3
         self.pins += tie_strip(self.drawing, x1, x2, self.y - 1.30, self.tie, not self.pmos, ties)
         if self.pmos:
             self.drawing.rect("nwell", x1 - 0.31, self.y - 1.61, x2 + 0.31, self.top + 0.35)
@@ -399,43 +409,10 @@ class Row:
         return [pin for pin in self.pins if pin.direction == "down"]
 
 
-def resistor_row(drawing, x, y, length, count, first, second, pitch=1.5):
-    """count straight rppd segments in series, stacked upwards from y and
-    joined at alternate ends on Metal1. The terminals leave as Metal2 pins
-    going up, the first one from a Metal1 stub west of the lowest head. The
-    LVS merges the segments into one resistor of their summed length."""
-    heads = [rppd_segment(drawing, x, y + index * pitch, length, None, None) for index in range(count)]
-    nets = [first] + [f"{first}_{index}" for index in range(1, count)] + [second]
-    for index, (west, east) in enumerate(heads):
-        drawing.owned.append(("metal1", db.DBox(west[0] - 0.15, west[1] - 0.23, west[0] + 0.15, west[1] + 0.23),
-                              nets[index] if index % 2 == 0 else nets[index + 1]))
-        drawing.owned.append(("metal1", db.DBox(east[0] - 0.15, east[1] - 0.23, east[0] + 0.15, east[1] + 0.23),
-                              nets[index + 1] if index % 2 == 0 else nets[index]))
-    for index in range(count - 1):
-        side = 1 if index % 2 == 0 else 0
-        hx = heads[index][side][0]
-        drawing.rect("metal1", hx - 0.15, heads[index][side][1], hx + 0.15, heads[index + 1][side][1],
-                     nets[index + 1])
-    pins = []
-    west_x, west_y = heads[0][0]
-    stub = west_x - 1.0
-    drawing.rect("metal1", stub - 0.145, west_y - 0.15, west_x, west_y + 0.15, first)
-    drawing.cut("metal1", stub, west_y, first)
-    drawing.rect("metal2", stub - 0.1, west_y - 0.145, stub + 0.1, west_y + 0.145, first)
-    pins.append(Pin(first, stub, west_y, "up", "resistor"))
-    last = heads[-1][0] if (count - 1) % 2 == 1 else heads[-1][1]
-    drawing.rect("metal1", last[0] - 0.145, last[1] - 0.15, last[0] + 0.145, last[1] + 0.15, second)
-    drawing.cut("metal1", last[0], last[1], second)
-    drawing.rect("metal2", last[0] - 0.1, last[1] - 0.145, last[0] + 0.1, last[1] + 0.145, second)
-    pins.append(Pin(second, last[0], last[1], "up", "resistor"))
-    return pins, y + (count - 1) * pitch + 0.5
-
-
 # ============================================================================
 # gpf_core
 # ============================================================================
 draw = Drawing("gpf_core")
-GAP = 1.0
 channels = []
 
 
@@ -495,225 +472,303 @@ ch4 = channel_over(row4.top, ["fold", "vssa", "out", "vdda", "ref"])
 ch4.drops(row4.up())
 
 # ----------------------------------------------------------------------------
-# Bias and filters: fold-bias resistor and MOS resistors
+# Bias: MOS resistors, cascode-gate diode and the feedback tail
 # ----------------------------------------------------------------------------
-resistor_pins, resistor_top = resistor_row(draw, 1.0, next_row(ch4) - 1.0, 72.0, 4, "vcraw", "vnb")
-ch5 = channel_over(resistor_top, ["vcraw", "vnb", "vssa", "vdda"])
-ch5.drops(resistor_pins)
+row5 = Row(draw, next_row(ch4))
+row5.mos("XMrn", 0.15, 40, 1, 0.0, "nbias", "vnb", "vdda")
+row5.mos("XMnc", 1, 37, 1, 41.74, "vssa", "vcraw", "vcraw", diode=True)
+row5.finish([10.0, 50.0])
+ch4.drops(row5.down())
 
+ch5 = channel_over(row5.top, ["nbias", "vnb", "vcraw", "vssa", "vdda"])
+ch5.drops(row5.up())
 row6 = Row(draw, next_row(ch5))
 row6.mos("XMrp", 0.15, 40, 1, 0.0, "pbias", "ibias", "vdda")
 row6.mos("XMrc", 0.15, 40, 1, 41.74, "vcasn", "vcraw", "vdda")
 row6.finish([10.0, 50.0])
 ch5.drops(row6.down())
 
-ch6 = channel_over(row6.top, ["pbias", "ibias", "vcasn", "vcraw", "vssa", "vdda", "ifeedback"])
+# tail mirror side by side, ktail at the inner end of XMkt
+ch6 = channel_over(row6.top, ["pbias", "ibias", "vcasn", "vcraw", "vssa", "ifeedback"])
 ch6.drops(row6.up())
 row7 = Row(draw, next_row(ch6))
-row7.mos("XMrn", 0.15, 40, 1, 0.0, "nbias", "vnb", "vdda")
-row7.mos("XMkd", 0.15, 40, 1, 41.74, "vssa", "ifeedback", "ifeedback")
+row7.mos("XMkd", 0.15, 40, 1, 0.0, "vssa", "ifeedback", "ifeedback")
+row7.mos("XMkt", 0.15, 53, 1, 41.74, "ktail", "vssa", "ifeedback")
 row7.finish([10.0, 50.0])
 ch6.drops(row7.down())
 
-ch7 = channel_over(row7.top, ["ifeedback", "nbias", "vnb", "vssa", "amp", "vref"])
+ch7 = channel_over(row7.top, ["ifeedback", "ktail", "nbias", "vssa", "amp", "vref"])
 ch7.drops(row7.up())
 
 # ----------------------------------------------------------------------------
-# Feedback: tail, Krummenacher pair (common centroid) and start-up clamp
+# Feedback: return-path tails and pair, Krummenacher pair, start-up clamp
 # ----------------------------------------------------------------------------
+# XMk3 sits at the east end of the return path, under the pmos devices on kf.
 row8 = Row(draw, next_row(ch7))
-row8.mos("XMkt", 0.15, 40, 1, 0.0, "vssa", "ktail", "ifeedback")
+row8.mos("XMkt3", 0.2, 10, 1, 14.0, "vssa", "kr", "nbias")
+row8.mos("XMkt2", 0.2, 10, 1, 25.74, "vssa", "ktail2", "nbias")
+row8.mos("XMk4", 1, 2, 1, 37.5, "vdda", "ktail2", "vref")
+row8.mos("XMk3", 1, 2, 1, 41.2, "ktail2", "kf", "amp")
 row8.mos("XMk1a", 5, 5, 1, 45.5, "ktail", "kmir", "amp")
 row8.mos("XMk2a", 5, 5, 1, 52.2, "ktail", "in", "vref")
-row8.mos("XMk2b", 5, 5, 1, 58.9, "ktail", "in", "vref")
+row8.mos("XMk2b", 5, 5, 1, 58.9, "in", "ktail", "vref")
 row8.mos("XMk1b", 5, 5, 1, 65.6, "ktail", "kmir", "amp")
-row8.mos("XMsu", 0.3, 2, 1, 72.3, "in", "vdda", "amp")
-row8.finish([10.0, 30.0, 50.5])
+row8.mos("XMsu", 0.3, 2, 1, 72.3, "vdda", "in", "amp")
+row8.finish([16.5, 34.0, 50.5])
 ch7.drops(row8.down())
 
-ch8 = channel_over(row8.top, ["ktail", "vssa", "kmir", None, "in", None, "vdda"])
+# kf and the input lie at opposite ends of the channel and never share an x
+ch8 = channel_over(row8.top, ["ktail", "ktail2", "kr", "kf", "vssa", "kmir", None, None, "in", None, None,
+                             "vdda"])
 ch8.drops(row8.up())
 
+# ktail up from the tail to the pair
+KTAIL_X = 44.6
+for channel in (ch7, ch8):
+    channel.spine("ktail", KTAIL_X)
+draw.vline("metal4", KTAIL_X, ch7.track("ktail"), ch8.track("ktail"), 0.2, "ktail", ends=0.145)
+
 # ----------------------------------------------------------------------------
-# Input device, slow mirror, pmos bias and the MOS filter capacitors
+# Input device, slow mirror and the pmos devices of the return path
 # ----------------------------------------------------------------------------
+# The gates of XMkp6 and XMkp4 are taken down across the devices, so kr and
+# kf stay in the routing channel below. XMkp4 drains into the input beside
+# XMkp2.
 row9 = Row(draw, next_row(ch8), pmos=True, tie="vdda")
-row9.mos("XMrpp", 0.15, 40, 1, 0.0, "pbias", "ibias", "vssa")
-row9.mos("XMkp1", 0.15, 12, 1, 42.5, "vdda", "kmir", "kmir", flip=True)
-row9.mos("XMkp2", 0.15, 12, 1, 56.0, "vdda", "in", "kmir", flip=True)
+row9.mos("XMkp1", 0.15, 12, 1, 20.3, "vdda", "kmir", "kmir", flip=True)
+row9.mos("XMkp5", 1.5, 1, 5, 34.06, "vdda", "kr", "kr", flip=True, diode=True)
+row9.mos("XMkp6", 1.2, 1, 4, 42.2, "vdda", "kf", "kr", flip=True, through=True, gate_x=0.84)
+row9.mos("XMkp3", 0.3, 1, 2, 48.8, "vdda", "kf", "kf", flip=True, diode=True)
+kp4 = row9.mos("XMkp4", 0.15, 1, 1, 53.26, "vdda", "in", "kf", flip=True, through=True)
+row9.mos("XMkp2", 0.15, 12, 1, 56.0, "in", "vdda", "kmir", flip=True)
 row9.mos("XM1", 40, 0.35, 8, 70.0, "vdda", "fold", "in")
-row9.finish([30.0])
+row9.finish([27.0])
+
+# the drain of XMkp4 steps east before it drops, away from its own gate drop on kf
+drain = next(pin for pin in kp4.pins if pin.net == "in")
+draw.hline("metal2", drain.x, drain.x + 0.75, drain.y, 0.29, "in", ends=0.1)
+drain.x += 0.75
 ch8.drops(row9.down())
 
-ch9 = channel_over(row9.top, ["fold", "vdda", "kmir", None, "pbias", "ibias", "vcasn", "nbias"])
+ch9 = channel_over(row9.top, ["fold", "vdda", "kmir", None, "pbias", "ibias"])
 ch9.drops(row9.up())
+
+# ----------------------------------------------------------------------------
+# pmos bias: reference, mirror copies, loads and the pbias resistor
+# ----------------------------------------------------------------------------
 row10 = Row(draw, next_row(ch9), pmos=True, tie="vdda")
-row10.mos("XMpb", 1, 8, 1, 0.0, "vdda", "ibias", "ibias")
-row10.mos("XMpn", 1, 8, 1, 9.7, "vdda", "vcraw", "pbias")
-row10.mos("XM4a", 1, 8, 1, 19.4, "vdda", "amp", "pbias")
-row10.mos("XM4b", 1, 8, 1, 29.1, "vdda", "amp", "pbias")
-row10.mos("XMcp", 10, 10, 1, 39.0, "vdda", "vdda", "pbias")
-row10.mos("XMcc", 10, 10, 1, 50.7, "vdda", "vdda", "vcasn")
-row10.mos("XMcn", 10, 10, 1, 62.4, "vdda", "vdda", "nbias")
-row10.finish([38.5, 61.9])
+row10.mos("XMrpp", 0.15, 40, 1, 0.0, "pbias", "ibias", "vssa", flip=True)
+row10.mos("XMpb", 1, 8, 1, 41.74, "vdda", "ibias", "ibias")
+row10.mos("XMpn", 1, 8, 1, 51.44, "vdda", "vnb", "pbias")
+row10.mos("XMpc", 1, 8, 1, 61.14, "vdda", "vcraw", "pbias")
+row10.mos("XM4a", 1, 8, 1, 70.84, "amp", "vdda", "pbias")
+row10.mos("XM4b", 1, 8, 1, 80.54, "amp", "vdda", "pbias")
+row10.finish([20.0, 50.5, 86.0])
 ch9.drops(row10.down())
 
-ch10 = channel_over(row10.top, ["vdda", "ibias", "vcraw", None, "amp"])
+ch10 = channel_over(row10.top, ["vdda", "vssa", "ibias", "vnb", "vcraw", None, "amp"])
 ch10.drops(row10.up())
 
 # ----------------------------------------------------------------------------
-# MIM array: Cf (ten units), Cinj and a ring of dummies
+# MIM array: Cf (nine units), Cinj and a ring of dummies
 # ----------------------------------------------------------------------------
-# Every unit is the same cap_cmim with a 1.64 um TopMetal1 plate and a strap
-# of the same width, so Cf and Cinj see the same overlap of the top plate on
-# Metal5. The bottom plates of the inner row carry in and lie between
-# dummies on vssa. A dummy sits between the Cf units and Cinj, so the amp bus
-# does not end next to the Cinj top plate.
-PITCH_X   = 3.28
+# Ten identical cap_cmim units in two rows of five face a TopMetal1 in bus
+# at the height of the in track. Each unit has a 1.64 um TopMetal1 plate, a
+# short strap of the same width to the bus and a via on the far margin of its
+# bottom plate, so Cf and Cinj see the same overlap of the top plate on
+# Metal5. The dummy rows keep GAP from the top plates, because TopMetal1
+# couples strongly sideways. amp and plate leave on Metal4 under the bottom
+# plates, and amp crosses the in track once, west of the array.
+PITCH     = 3.28
 ARRAY_X   = 81.0
-ROW_IN    = ch8.track("in") + 0.92
-BUS       = 2.46      # strap length above the inner row's centre
-ROW_SOUTH = ROW_IN - 5.52
-ROW_NORTH = ROW_IN + BUS + 4.10
-PLATE     = 1.22      # half side of a unit's Metal5 bottom plate
 HALF      = MIM_TOP / 2
+PLATE     = 1.22      # half side of a unit's Metal5 bottom plate
+STRAP     = 1.22      # from a unit's centre to the near edge of the in bus
+MARGIN    = 0.92      # bottom-plate vias, on the side away from the bus
+GAP       = 4.92      # TopMetal1 space between the in net and the dummies
+in_bus    = ch8.track("in")
+ROW_A     = in_bus + HALF + STRAP
+ROW_B     = in_bus - HALF - STRAP
+ROW_NORTH = ROW_A + HALF + GAP + HALF
+ROW_SOUTH = ROW_B - HALF - GAP - HALF
 
-inner = ["dummy"] + ["cf"] * 10 + ["dummy", "cinj", "dummy"]
-column_x = [ARRAY_X + PITCH_X * index for index in range(len(inner))]
-unit_nets = {"dummy": ("vssa", "vssa"), "cf": ("amp", "in"), "cinj": ("in", "plate")}
-cinj_x = column_x[inner.index("cinj")]
-gap_x = cinj_x - PITCH_X / 2
-bus_y = ROW_IN + BUS + 0.82
-
-for x in column_x:
-    for y in (ROW_SOUTH, ROW_NORTH):
-        mim_unit(draw, x, y, "vssa", "vssa")
-        draw.rect("topmetal1", x - HALF, y + HALF, x + HALF, y + 1.42, "vssa")
-for x, role in zip(column_x, inner):
-    top, bottom = unit_nets[role]
-    mim_unit(draw, x, ROW_IN, top, bottom)
-    if role == "dummy":
-        draw.rect("topmetal1", x - HALF, ROW_SOUTH + 3.06, x + HALF, ROW_IN - HALF, "vssa")
-        draw.rect("metal5", x - 0.25, ROW_SOUTH + PLATE, x + 0.25, ROW_IN - PLATE, "vssa")
-    else:
-        draw.rect("topmetal1", x - HALF, ROW_IN + HALF, x + HALF, ROW_IN + BUS, top)
-
-# dummy buses, tied to their plates east of the array
+column_x = [ARRAY_X + PITCH * index for index in range(7)]
+unit_nets = {"cf": ("in", "amp"), "cinj": ("in", "plate")}
+rows = ((ROW_A, ROW_NORTH, ["cf"] * 5), (ROW_B, ROW_SOUTH, ["cf"] * 4 + ["cinj"]))
+cinj_x = column_x[5]
 east = column_x[-1] + 2.2
-for y in (ROW_SOUTH, ROW_NORTH):
-    draw.rect("topmetal1", column_x[0] - HALF, y + 1.42, east + 0.7, y + 3.06, "vssa")
-    draw.stack(east, y + 2.24, "metal5", "topmetal1", "vssa")
-    draw.rect("metal5", column_x[-1] + 1.0, y - 0.25, east + 0.31, y + 2.55, "vssa")
+buses = (ROW_SOUTH - STRAP - HALF, ROW_NORTH + STRAP + HALF)
+
+# outer dummy rows, strapped outwards to their buses
+for y, side in ((ROW_SOUTH, -1), (ROW_NORTH, 1)):
+    for x in column_x:
+        mim_unit(draw, x, y, "vssa", "vssa")
+        draw.rect("topmetal1", x - HALF, y + side * HALF, x + HALF, y + side * STRAP, "vssa")
     for left, right in zip(column_x, column_x[1:]):
         draw.rect("metal5", left + PLATE, y - 0.25, right - PLATE, y + 0.25, "vssa")
-draw.rect("metal5", east - 0.31, ROW_SOUTH - 0.25, east + 0.31, ROW_NORTH + 2.55, "vssa")
+for y in buses:
+    draw.rect("topmetal1", column_x[0] - HALF, y - HALF, east + HALF, y + HALF, "vssa")
+    draw.stack(east, y, "metal5", "topmetal1", "vssa")
 
-# amp bus over the ten Cf units, taken down west of the array
+# active rows, each with a dummy at both ends tied to the outer row beyond it
+for y, outer, roles in rows:
+    side = 1 if outer > y else -1
+    for x in (column_x[0], column_x[-1]):
+        mim_unit(draw, x, y, "vssa", "vssa")
+        draw.rect("topmetal1", x - HALF, y + side * HALF, x + HALF, outer - side * HALF, "vssa")
+        draw.rect("metal5", x - 0.25, y + side * PLATE, x + 0.25, outer - side * PLATE, "vssa")
+    for x, role in zip(column_x[1:-1], roles):
+        top, bottom = unit_nets[role]
+        mim_unit(draw, x, y, top, bottom)
+        draw.rect("topmetal1", x - HALF, y - side * HALF, x + HALF, y - side * STRAP, top)
+        draw.stack(x, y + side * MARGIN, "metal4", "metal5", bottom)
+
+# east column of the dummies, on vssa
+for y in (ROW_SOUTH, ROW_B, ROW_A, ROW_NORTH):
+    draw.rect("metal5", column_x[-1] + 1.0, y - 0.25, east + 0.31, y + 0.25, "vssa")
+draw.rect("metal5", east - 0.31, buses[0], east + 0.31, buses[1], "vssa")
+
+# in bus, down under the first column to the end of the in track
+draw.rect("topmetal1", column_x[1] - HALF, in_bus - HALF, column_x[5] + HALF, in_bus + HALF, "in")
+draw.stack(column_x[1], in_bus, "metal3", "topmetal1", "in")
+ch8.reach("in", column_x[1])
+
+# amp: bottom plates of the Cf units joined on Metal4, then up to the top channel
 amp_x = column_x[0] - 2.2
-draw.rect("topmetal1", column_x[0] - 2.9, ROW_IN + BUS, column_x[10] + HALF, ROW_IN + BUS + 1.64, "amp")
-draw.stack(amp_x, bus_y, "metal4", "topmetal1", "amp")
-
-# in: bottom plates joined on Metal4 under their south margins, since
-# Metal5 bridges would pass between the amp plates
-for x in column_x[1:11]:
-    draw.stack(x, ROW_IN - 0.92, "metal4", "metal5", "in")
-draw.hline("metal4", column_x[1] - 0.92, gap_x, ROW_IN - 0.92, 0.3, "in")
-in_exit = (column_x[1] - 0.92, ROW_IN - 0.92)
-draw.stack(*in_exit, "metal3", "metal5", "in")
-ch8.reach("in", in_exit[0])
-
-# Cinj top plate down its own strap, then through the gap west of Cinj
-draw.rect("topmetal1", cinj_x - HALF, ROW_IN + BUS, cinj_x + HALF, ROW_IN + BUS + 1.64, "in")
-draw.stack(cinj_x, bus_y, "metal4", "topmetal1", "in")
-draw.hline("metal4", gap_x, cinj_x, bus_y, 0.3, "in")
-draw.vline("metal4", gap_x, ROW_IN - 0.92, bus_y, 0.3, "in")
-
-# plate of Cinj, taken down under the south dummies
-plate_exit = (cinj_x, ROW_IN - 0.92)
-draw.stack(*plate_exit, "metal4", "metal5", "plate")
-
-# amp down to the top channel
-draw.vline("metal4", amp_x, ROW_IN + BUS + 0.82, ch10.track("amp"), 0.2, "amp", ends=0.145)
+draw.hline("metal4", amp_x, column_x[5], ROW_A + MARGIN, 0.3, "amp")
+draw.hline("metal4", amp_x, column_x[4], ROW_B - MARGIN, 0.3, "amp")
+draw.vline("metal4", amp_x, ROW_B - MARGIN, ch10.track("amp"), 0.2, "amp", ends=0.145)
 draw.cut("metal3", amp_x, ch10.track("amp"), "amp")
 ch10.reach("amp", amp_x)
 
+# plate of Cinj, east under the last dummy and down past the array
+plate_x, plate_y = column_x[-1] + 1.6, ROW_B - MARGIN
+draw.hline("metal4", cinj_x, plate_x, plate_y, 0.3, "plate")
+
 # ----------------------------------------------------------------------------
-# Slow mirror capacitor XCkm, 100 um2, over the pmos bias devices
+# Bias filter capacitors XCp, XCn and XCc over the fold sink
 # ----------------------------------------------------------------------------
-ckm_x, ckm_via = 0.9, 19.0
-ckm_mid = mim_capacitor(draw, ckm_x, 71.6, 16.0, 6.25, "vdda", "kmir", ckm_via)
-draw.vline("metal4", ckm_via, ckm_mid, ch10.track("vdda"), 0.2, "vdda", ends=0.145)
-draw.cut("metal3", ckm_via, ch10.track("vdda"), "vdda")
-ch10.reach("vdda", ckm_via)
+# Three 0.7 pF MIMs in a row. XCp is tied west to the vdda and pbias spines.
+# The top plates of XCn and XCc come down in the gap west of each onto the
+# nbias and vcasn tracks below, and their bottom plates onto vssa.
+FILTER_SIDE = 21.6
+FILTER_Y    = 1.6
+FILTER_GAP  = 2.4      # between the Metal5 plates, room for a TopMetal1 pad
+filter_x = [0.6 + (FILTER_SIDE + 1.2 + FILTER_GAP) * index for index in range(3)]
+xcp = mim_capacitor(draw, filter_x[0], FILTER_Y, FILTER_SIDE, "vdda", "pbias")
+xcn = mim_capacitor(draw, filter_x[1], FILTER_Y, FILTER_SIDE, "nbias", "vssa")
+xcc = mim_capacitor(draw, filter_x[2], FILTER_Y, FILTER_SIDE, "vcasn", "vssa")
+
+# XCp, top plate to vdda and bottom plate to pbias on the west spines
+VDDA_STRAP, PBIAS_STRAP = 20.0, 6.0
+top_exit(draw, xcp, -1.6, VDDA_STRAP, "vdda")
+draw.rect("metal5", -4.91, PBIAS_STRAP - 0.31, xcp.left, PBIAS_STRAP + 0.31, "pbias")
+draw.stack(-4.6, PBIAS_STRAP, "metal4", "metal5", "pbias")
+
+# XCn and XCc
+for mim, net, channel in ((xcn, "nbias", ch2), (xcc, "vcasn", ch2)):
+    x = mim.left - 0.6 - FILTER_GAP + 1.8
+    top_exit(draw, mim, x, channel.track(net), net)
+    draw.cut("metal3", x, channel.track(net), net)
+    channel.reach(net, x)
+    middle = mim.center().x
+    draw.stack(middle, mim.bottom - 0.3, "metal4", "metal5", "vssa")
+    draw.vline("metal4", middle, mim.bottom - 0.3, ch0.track("vssa"), 0.2, "vssa", ends=0.145)
+    draw.cut("metal3", middle, ch0.track("vssa"), "vssa")
+    ch0.reach("vssa", middle)
+
+# ----------------------------------------------------------------------------
+# Slow mirror capacitor XCkm, 250 fF, over the west ends of the pmos rows
+# ----------------------------------------------------------------------------
+CKM_SIDE = 12.9
+ckm_y = ch10.top + 0.145 - 0.6 - CKM_SIDE
+xckm = mim_capacitor(draw, 0.9, ckm_y, CKM_SIDE, "vdda", "kmir")
+ckm_mid = xckm.center().y
+ckm_via = xckm.right + 0.6 + 1.2
+top_exit(draw, xckm, ckm_via, ckm_mid, "vdda")
+draw.vline("metal4", ckm_via, ckm_mid, ch9.track("vdda"), 0.2, "vdda", ends=0.145)
+draw.cut("metal3", ckm_via, ch9.track("vdda"), "vdda")
+ch9.reach("vdda", ckm_via)
 
 # ----------------------------------------------------------------------------
 # Injector: plate switches and their non-overlapping drive
 # ----------------------------------------------------------------------------
+# Four short rows east of the fold sink, under the array, each channel
+# holding the nets of the rows on both sides. XMlow and XMhigh sit at the
+# east ends, under the plate line from Cinj.
+INJECTOR_X   = 94.0
+INJECTOR_GAP = 0.8
+INJECTOR = [
+    (False, "vssa", [("XMnstb",    0.3, 0.13, "vssa",     "strobe_b",  "strobe"),
+                     ("XMnlow1",   0.3, 0.13, "vssa",     "gate_low",  "strobe_b"),
+                     ("XMnlow2",   0.3, 0.13, "vssa",     "gate_low",  "high_late"),
+                     ("XMdlow1n",  0.3, 1.0,  "vssa",     "low_dly",   "gate_low"),
+                     ("XMdlow2n",  0.3, 1.0,  "vssa",     "low_late",  "low_dly"),
+                     ("XMlow",     0.5, 0.13, "vlow",     "plate",     "gate_low")]),
+    (False, "vssa", [("XMnhigh1",  0.3, 0.13, "vssa",     "gate_high", "strobe"),
+                     ("XMnhigh2",  0.3, 0.13, "vssa",     "gate_high", "low_late"),
+                     ("XMdhigh1n", 0.3, 1.0,  "vssa",     "high_dly",  "gate_high"),
+                     ("XMdhigh2n", 0.3, 1.0,  "vssa",     "high_late", "high_dly"),
+                     ("XMhigh",    0.5, 0.13, "vhigh",    "plate",     "gate_high")]),
+    (True,  "vddd", [("XMpstb",    0.6, 0.13, "vddd",     "strobe_b",  "strobe"),
+                     ("XMplow1",   0.6, 0.13, "vddd",     "low_mid",   "strobe_b"),
+                     ("XMplow2",   0.6, 0.13, "low_mid",  "gate_low",  "high_late"),
+                     ("XMdlow1p",  0.3, 1.0,  "vddd",     "low_dly",   "gate_low"),
+                     ("XMdlow2p",  0.3, 1.0,  "vddd",     "low_late",  "low_dly")]),
+    (True,  "vddd", [("XMphigh1",  0.6, 0.13, "vddd",     "high_mid",  "strobe"),
+                     ("XMphigh2",  0.6, 0.13, "high_mid", "gate_high", "low_late"),
+                     ("XMdhigh1p", 0.3, 1.0,  "vddd",     "high_dly",  "gate_high"),
+                     ("XMdhigh2p", 0.3, 1.0,  "vddd",     "high_late", "high_dly")]),
+]
+
+
+def ordered(*groups):
+    nets = []
+    for group in groups:
+        nets += [net for net in group if net not in nets]
+    return nets
+
+
 injector_channels = []
-
-
-def injector_channel(top, nets):
-    channel = Channel(draw, top + 0.6, nets)
+injector_rows = []
+below = []
+for pmos, tie, devices in INJECTOR:
+    gates = [gate for *_, gate in devices]
+    bottom = injector_rows[-1].top + 0.6 if injector_rows else 1.0
+    channel = Channel(draw, bottom, ordered([tie], below, gates))
     injector_channels.append(channel)
-    return channel
+    if injector_rows:
+        channel.drops(injector_rows[-1].up())
+    row = Row(draw, next_row(channel), pmos=pmos, tie=tie)
+    x = INJECTOR_X
+    for name, w, l, source, drain, gate in devices:
+        x = row.mos(name, w, l, 1, x, source, drain, gate).right + INJECTOR_GAP
+    row.finish([INJECTOR_X - 0.6], reach=0.6)
+    channel.drops(row.down())
+    injector_rows.append(row)
+    below = [net for *_, source, drain, gate in devices for net in (source, drain)]
+channel = Channel(draw, injector_rows[-1].top + 0.6, ordered(below))
+channel.drops(injector_rows[-1].up())
+injector_channels.append(channel)
 
 
-DRIVE = ["vssa", "strobe", "strobe_b", "gate_high", "gate_low", "low_late", "high_late", "high_dly", "low_dly"]
-chi0 = Channel(draw, 27.5, DRIVE)
-injector_channels.append(chi0)
+def injector_channel(net, highest=False):
+    holding = [channel for channel in injector_channels if net in channel.tracks]
+    return max(holding, key=lambda channel: channel.y) if highest else holding[0]
 
-rowi1 = Row(draw, next_row(chi0))
-x = 94.0
-for name, w, l, source, drain, gate in (
-        ("XMdlow2n",  0.3, 1.0,  "vssa",  "low_late",  "low_dly"),
-        ("XMdlow1n",  0.3, 1.0,  "vssa",  "low_dly",   "gate_low"),
-        ("XMnlow2",   0.3, 0.13, "vssa",  "gate_low",  "high_late"),
-        ("XMnlow1",   0.3, 0.13, "vssa",  "gate_low",  "strobe_b"),
-        ("XMnstb",    0.3, 0.13, "vssa",  "strobe_b",  "strobe"),
-        ("XMnhigh1",  0.3, 0.13, "vssa",  "gate_high", "strobe"),
-        ("XMnhigh2",  0.3, 0.13, "vssa",  "gate_high", "low_late"),
-        ("XMdhigh1n", 0.3, 1.0,  "vssa",  "high_dly",  "gate_high"),
-        ("XMdhigh2n", 0.3, 1.0,  "vssa",  "high_late", "high_dly"),
-        ("XMlow",     0.5, 0.13, "vlow",  "plate",     "gate_low"),
-        ("XMhigh",    0.5, 0.13, "vhigh", "plate",     "gate_high")):
-    x = rowi1.mos(name, w, l, 1, x, source, drain, gate).right + 1.4
-rowi1.finish([93.9])
-chi0.drops(rowi1.down())
 
-chi1 = injector_channel(rowi1.top, ["vhigh", "vlow", "plate", "vssa", "gate_high", "gate_low", "strobe_b",
-                                    "high_dly", "high_late", "low_dly", "low_late", "strobe", "vddd"])
-chi1.drops(rowi1.up())
+# plate from Cinj, through both plate tracks
+plate_channels = [channel for channel in injector_channels if "plate" in channel.tracks]
+for channel in plate_channels:
+    channel.spine("plate", plate_x)
+draw.vline("metal4", plate_x, plate_y, plate_channels[0].track("plate"), 0.2, "plate", ends=0.145)
 
-rowi2 = Row(draw, next_row(chi1), pmos=True, tie="vddd")
-x = 95.1
-for name, w, l, source, drain, gate in (
-        ("XMdlow2p",  0.3, 1.0,  "vddd",     "low_late",  "low_dly"),
-        ("XMdlow1p",  0.3, 1.0,  "vddd",     "low_dly",   "gate_low"),
-        ("XMplow2",   0.6, 0.13, "low_mid",  "gate_low",  "high_late"),
-        ("XMplow1",   0.6, 0.13, "vddd",     "low_mid",   "strobe_b"),
-        ("XMpstb",    0.6, 0.13, "vddd",     "strobe_b",  "strobe"),
-        ("XMphigh1",  0.6, 0.13, "vddd",     "high_mid",  "strobe"),
-        ("XMphigh2",  0.6, 0.13, "high_mid", "gate_high", "low_late"),
-        ("XMdhigh1p", 0.3, 1.0,  "vddd",     "high_dly",  "gate_high"),
-        ("XMdhigh2p", 0.3, 1.0,  "vddd",     "high_late", "high_dly")):
-    x = rowi2.mos(name, w, l, 1, x, source, drain, gate).right + 1.4
-rowi2.finish([95.0])
-chi1.drops(rowi2.down())
-
-chi2 = injector_channel(rowi2.top, ["vddd", "strobe_b", "high_mid", "low_mid", "gate_high", "gate_low",
-                                    "high_dly", "high_late", "low_dly", "low_late"])
-chi2.drops(rowi2.up())
-
-# plate from Cinj, and the dummies' vssa from the east of the array
-draw.vline("metal4", plate_exit[0], plate_exit[1], chi1.track("plate"), 0.2, "plate", ends=0.145)
-draw.cut("metal3", plate_exit[0], chi1.track("plate"), "plate")
-chi1.reach("plate", plate_exit[0])
+# the dummies' vssa from the east of the array
+vssa_channel = injector_channel("vssa", highest=True)
 draw.stack(east, ROW_SOUTH, "metal4", "metal5", "vssa")
-draw.vline("metal4", east, ROW_SOUTH, chi1.track("vssa"), 0.2, "vssa", ends=0.145)
-draw.cut("metal3", east, chi1.track("vssa"), "vssa")
-chi1.reach("vssa", east)
+draw.vline("metal4", east, ROW_SOUTH, vssa_channel.spine("vssa", east), 0.2, "vssa", ends=0.145)
 for net in ("vhigh", "vlow"):
-    chi1.reach(net, east)
+    injector_channel(net).reach(net, east)
 
 # ----------------------------------------------------------------------------
 # Spines between channels
@@ -739,14 +794,19 @@ def spine(net, x):
 
 spans = {net: spine(net, x) for net, x in spine_x.items()}
 
+# vdda and pbias on down to XCp
+draw.vline("metal4", spine_x["vdda"], VDDA_STRAP, spans["vdda"][0], 0.2, "vdda", ends=0.145)
+draw.vline("metal4", spine_x["pbias"], PBIAS_STRAP, spans["pbias"][0], 0.2, "pbias", ends=0.145)
+
 # kmir on to the bottom plate of XCkm
 draw.vline("metal4", spine_x["kmir"], spans["kmir"][1], ckm_mid, 0.2, "kmir", ends=0.145)
 draw.stack(spine_x["kmir"], ckm_mid, "metal4", "metal5", "kmir")
-draw.hline("metal5", spine_x["kmir"], ckm_x, ckm_mid, 0.4, "kmir")
+draw.hline("metal5", spine_x["kmir"], xckm.left - 0.6, ckm_mid, 0.4, "kmir")
 
-# injector spines, and its vssa down to the lowest channel
-INJECTOR_SPINES = ["vssa", "strobe", "strobe_b", "gate_high", "gate_low", "low_late", "high_late", "high_dly",
-                   "low_dly", "vddd"]
+# injector spines, vssa and vddd on the west, and its vssa down to the lowest channel
+shared = ordered(*[channel.tracks for channel in injector_channels])
+INJECTOR_SPINES = ["vssa", "vddd"] + [net for net in shared if net not in ("vssa", "vddd", "plate") and
+                                       sum(net in channel.tracks for channel in injector_channels) > 1]
 injector_x = {net: 87.0 + 0.6 * index for index, net in enumerate(INJECTOR_SPINES)}
 injector_spans = {}
 for net, x in injector_x.items():
@@ -764,10 +824,10 @@ for channel in channels + injector_channels:
 # ----------------------------------------------------------------------------
 for net in ("vssa", "vdda", "out", "ref", "ibias", "ifeedback"):
     draw.label("metal4", spine_x[net], spans[net][0], net)
-for net, channel in (("vref", ch7), ("vth", ch3), ("in", ch8), ("strobe", chi0)):
+for net, channel in (("vref", ch7), ("vth", ch3), ("in", ch8), ("strobe", injector_channel("strobe"))):
     draw.label("metal3", channel.spans[net][0], channel.track(net), net)
 for net in ("vhigh", "vlow"):
-    draw.label("metal3", east, chi1.track(net), net)
+    draw.label("metal3", east, injector_channel(net).track(net), net)
 draw.label("metal4", injector_x["vddd"], injector_spans["vddd"][0], "vddd")
 
 # ----------------------------------------------------------------------------
