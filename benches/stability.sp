@@ -34,6 +34,18 @@ Cw_outn     outn        0  5f
 Cw_comp     comp_int    0  3f
 Cw_strobe   strobe_buf  0  5f
 
+* wiring of the drawn core, from its extraction at typical passives
+* (signoff extract signoff/core.toml gpf_core); the loop is broken inside
+* one extracted net, so the input's share sits on in and the plate overlap
+* across Cf on fb
+Cx_in       in          0           10.8f
+Cx_in_fold  in          xcsa.fold   0.84f
+Cx_cf       xcsa.amp    fb          2.74f
+Cx_amp      xcsa.amp    0           46.4f
+Cx_amp_out  xcsa.amp    out         0.65f
+Cx_out      out         0           6.9f
+Cx_ref      ref         0           6.9f
+
 Vhigh       vhigh_src   0  {vhigh}
 Vlow        vlow_src    0  {vhigh - 0.064}
 Vstrobe     strobe      0  0
