@@ -10,6 +10,9 @@ VVP        ?= vvp
 SIGNOFF    ?= signoff
 CONFIG     := signoff/geopixelfront.toml
 
+comma      := ,
+space      := $(empty) $(empty)
+
 RTL        := rtl/gpf_logic.sv
 WRAPPER    := benches/gpf_logic_cosim.sv
 LOGIC_TB   := tests/logic/gpf_logic_tb.sv
@@ -22,7 +25,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv test test-python test-logic test-blocks spread signoff check pending clean
+.PHONY: all logic venv test test-python test-logic test-blocks spread comparator crossings signoff check pending clean
 
 all: logic venv build/plots/case1_tt.png
 
@@ -80,21 +83,66 @@ test-python: venv
 test-logic: $(TB_VVPS)
 	@status=0; for image in $(TB_VVPS); do $(VVP) -n $$image || status=1; done; exit $$status
 
-# comparator on a falling ramp at ff_hot, and the trim sign (code 16 above code 15)
-BLOCKS     := tests/blocks/blocks.toml
-JUDGE      := $(VPY) -m geopixelfront.judge
+# comparator on a falling ramp at each corner, and the trim sign (code 16 above code 15)
+BLOCKS       := tests/blocks/blocks.toml
+JUDGE        := $(VPY) -m geopixelfront.judge
+CORNERS      := tt ss_cold ff_hot
+RECOVERY_MAX := 25
+DELAY_MAX    := 10
 
+# The ramp check fails when its stimulus misses 0.3 mV/ns by more than 10 %.
 test-blocks: venv
-	$(SIGNOFF) sim $(BLOCKS) comparator_ramp --corner ff_hot --out build/blocks/comparator_ramp
-	PYTHONPATH=src $(JUDGE) build/blocks/comparator_ramp/spec/comparator_ramp/ff_hot/run.log recovery_ns max 25
+	$(SIGNOFF) sim $(BLOCKS) comparator_ramp --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 --out build/blocks/comparator_ramp
+	@status=0; for corner in $(CORNERS); do \
+	  log=build/blocks/comparator_ramp/spec/comparator_ramp/$$corner/run.log; \
+	  PYTHONPATH=src $(JUDGE) $$log recovery_ns max $(RECOVERY_MAX) || status=1; \
+	  PYTHONPATH=src $(JUDGE) $$log slope_mv_per_ns min -0.33 || status=1; \
+	  PYTHONPATH=src $(JUDGE) $$log slope_mv_per_ns max -0.27 || status=1; \
+	done; exit $$status
 	$(SIGNOFF) sim $(BLOCKS) trim_sign --corner tt --out build/blocks/trim_sign
 	PYTHONPATH=src $(JUDGE) build/blocks/trim_sign/spec/trim_sign/tt/run.log step16_e min 0
 
 # static threshold of 32 fixed-seed mismatch samples at each corner, outside CI
 spread: venv
-	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(BLOCKS) offset --corner $$corner --samples 32 --out build/blocks/offset_$$corner || exit 1; \
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(BLOCKS) offset --corner $$corner --samples 32 -j 2 --out build/blocks/offset_$$corner || exit 1; \
 	done
+
+# comparator delay for a 500 e step, and its offset and supply current over
+# 32 fixed-seed mismatch samples, at each corner, outside CI
+comparator: venv
+	$(SIGNOFF) sim $(BLOCKS) comparator_step --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 --out build/blocks/comparator_step
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(BLOCKS) comparator_dc --corner $$corner --samples 32 -j 2 --out build/blocks/comparator_dc_$$corner || exit 1; \
+	done
+	@status=0; for corner in $(CORNERS); do \
+	  PYTHONPATH=src $(JUDGE) build/blocks/comparator_step/spec/comparator_step/$$corner/run.log delay_ns max $(DELAY_MAX) || status=1; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the corner ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := tests/crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low_wcs ff_hot_low_bcs ff_hot_wcs ss_cold_bcs ss_hot_wcs ff_cold_wcs
+CROSSING_BENCHES := noise hits startup stability comparator_ramp comparator_step comparator_dc
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
+stability_AT     := --at cdet=5e-14
+
+# Every run is made even when one fails, the table is written, and then
+# either failure fails the target.
+crossings: logic venv
+	rm -rf build/crossings
+	@runs=0; $(MAKE) -k -j2 $(CROSSING_RUNS) || runs=1; \
+	$(VPY) tools/crossings_table.py $(CROSSINGS) build/crossings --limits signoff/geopixelfront.limits.toml \
+	  --max comparator_ramp.recovery_ns=$(RECOVERY_MAX) --max comparator_step.delay_ns=$(DELAY_MAX) || runs=1; \
+	exit $$runs
+
+build/crossings/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSSINGS) $(*D) -j 1 --corner $(*F) $($(*D)_AT) --out build/crossings/$* > $@.part 2>&1 \
+	  || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # ----------------------------------------------------------------------------
 # Sign-off

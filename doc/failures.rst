@@ -88,3 +88,54 @@ The fold sink drawn as four 6.5 um fingers against a 1 um diode carried 31 uA
 instead of 26 uA, because narrow and wide devices differ in threshold. This
 raised the idle power to 50.3 uW. The sink is now built from fingers of the
 diode's own width.
+
+10. Comparator recovery at the gain stage's output level
+========================================================
+
+The comparator's ramp check ran at a 0.4 V input level, but the gain-stage
+outputs rest at 0.347 V at ff_hot and 0.337 V at ss, -20 C with bcs passives.
+At 0.33 V and ff_hot the check gave 25.31 ns against its 25 ns limit. Two
+causes were found. The input-pair cascodes had their well on vdda, which held
+their sources near 0.5 V and left the pair 12 mV below its saturation voltage
+(0.120 V against 0.131 V). Current probes on o1 then showed that, in the 20 ns
+after the crossing, the high clamp returned 40 to 60 nA into o1 through its
+gate-source capacitance as its gate swung, about half of what the pair
+delivered, and that the second-stage cascode stayed in triode over the whole
+o2 swing and only added capacitance. The cascode wells now sit on the tail,
+the high clamp is a minimum device with its gate on o2, the second-stage
+cascode is gone, the second stage has two units at 1 uA (drawn only while out
+is high), the tail carries 2.5 uA and the low-clamp reference 60 nA. The check
+now drives the comparator through the channel's own gain stage and trim DAC at
+each corner, and gives 17.7 ns at ff_hot instead of 20.7 ns, with the pair
+40 mV above its saturation voltage at 0.33 V (schematic).
+
+11. Comparator delay for a 500 e step (open)
+============================================
+
+The delay from the input crossing to the comparator output, for an input that
+steps from its resting level to 9.5 mV above threshold through the gain
+stage's own output pole, was 13.6, 16.0 and 11.5 ns at tt, ss_cold and ff_hot
+against the 10 ns budget. After the change of section 10 it is 9.0, 11.0 and
+6.8 ns, and 11.3 ns at ss, -20 C with bcs passives (schematic, ``make
+comparator`` and ``make crossings``). The slow corners miss because the short
+second-stage device switches about 100 mV above the balance level of the
+long mirror at ss_cold and near it at ff_hot, so o1 must rise further there. A
+second-stage device as long as the mirror would track it, but one of 0.4 um by
+4 um puts about 12 fF on o1. A low-clamp reference of 90 nA gave 10.0 ns at
+ss, -20 C with bcs passives, but raised the recovery at ff_hot to 20.2 ns and
+the systematic offset there to -1.16 mV, so the reference stays at 60 nA.
+
+12. Comparator random offset (open)
+===================================
+
+The random input offset over 32 fixed-seed mismatch samples (``make
+comparator``) is 1.32, 1.25 and 1.48 mV rms at tt, ss_cold and ff_hot against
+the 1 mV budget. Before the change of section 10 it was 1.14, 1.12 and 1.21
+mV. The input pair of 3 um2 per device sets most of it. On an intermediate
+version with 1.28 mV at tt, doubling the mirror area gave 1.25 mV and halving
+it 1.68 mV, while a pair large enough for 1 mV (about 5 um2 per device) would
+add about two thirds to the input capacitance that loads the gain stage's
+output pole. The rise since the change comes from the 60 nA low-clamp
+reference, which loads o1 near the threshold at ff_hot. A 30 nA reference gave
+1.21 and 1.27 mV at tt and ff_hot, but 11.3 and 12.9 ns of delay at tt and
+ss_cold. The trim range carries the spread (schematic).
