@@ -29,7 +29,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks test-trim spread leakage clearing comparator crossings signoff check pending clean
+.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic signoff check pending clean
 
 all: logic venv layout build/plots/case1_tt.png
 
@@ -173,12 +173,17 @@ stability_AT     := --at cdet=5e-14
 
 # Every run is made even when one fails, the table is written, and then
 # either failure fails the target.
-crossings: logic venv
+crossings: logic venv layout
 	rm -rf build/crossings
 	@runs=0; $(MAKE) -k -j2 $(CROSSING_RUNS) || runs=1; \
 	$(VPY) tools/crossings_table.py $(CROSSINGS) build/crossings --limits signoff/geopixelfront.limits.toml \
 	  --max comparator_ramp.recovery_ns=$(RECOVERY_MAX) --max comparator_step.delay_ns=$(DELAY_MAX) || runs=1; \
 	exit $$runs
+
+# ENC at the crossings with the schematic core, for the margin before layout
+crossings-schematic: logic venv
+	$(SIGNOFF) sim $(CROSSINGS) noise --schematic --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 2 \
+	  --out build/crossings_schematic
 
 build/crossings/%.log:
 	mkdir -p $(@D)
