@@ -135,17 +135,19 @@ spread: venv
 	done
 
 # threshold at 0.5, 1 and 1.5 nA of sensor current after the trim at 1 nA,
-# outside CI; the bisection starts 9 us after the step for the feedback to settle
+# outside CI; the bisection starts 9 us after the step for the feedback to settle.
+# signoff sim exits non-zero because the threshold row misses away from 1 nA,
+# so the table fails instead when a run gave no threshold.
 LEAKAGE    := -5e-10,0,5e-10
 
-leakage: logic venv
+leakage: logic venv layout
 	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) calibration --corner $$corner --at leak_extra=$(LEAKAGE) --at t_search=22u --samples 0 \
-	    --out build/leakage/$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) calibration --corner $$corner --at leak_extra=$(LEAKAGE) --at t_search=22u --samples 0 -j 3 \
+	    --out build/leakage/$$corner || true; \
 	done
 	$(VPY) tools/leakage_table.py build/leakage tt ss_cold ff_hot
 
-# clearing charge by bisection to 500 e, and 16,000 e with gaps of 2 to 6 crossings, at each corner, outside CI
+# clearing charge by bisection to 500 e from 4000 e, and 16,000 e with gaps of 2 to 6 crossings, at each corner, outside CI
 clearing: logic venv
 	$(VPY) tools/clearing_search.py search --out build/clearing
 	$(VPY) tools/clearing_search.py gaps --out build/clearing

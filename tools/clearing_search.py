@@ -50,7 +50,7 @@ def main():
     parser.add_argument("mode", choices=["search", "gaps"])
     parser.add_argument("--out", default="build/clearing")
     parser.add_argument("--corners", nargs="+", default=CORNERS)
-    parser.add_argument("--low", type=float, default=16000)
+    parser.add_argument("--low", type=float, default=4000)
     parser.add_argument("--high", type=float, default=48000)
     parser.add_argument("--resolution", type=float, default=500)
     parser.add_argument("--charge", type=float, default=16000)
