@@ -8,9 +8,9 @@ geopixelfront design review
 The plan of the channel was reviewed before design work by reviewers who had
 no part in it, and every fault they could show with a worked case is listed
 below with the project's fix. A later case on the trim range is entered as
-R12. The last column names the run that covers each row, and says plainly
-where no run covers it yet. The figures quoted here come from the schematic
-runs named in README.md, section 3.
+R12. A review of the first cut added R13 to R20 (section 3). The last column
+names the run that covers each row, and says plainly where no run covers it
+yet. The figures quoted here come from the runs named in README.md, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,8 @@ runs named in README.md, section 3.
      - Band-pass gain stage, and a comparator budget of 10 ns for a 500 e
        step and 25 ns out of saturation on a 0.3 mV/ns falling input.
      - Hits bench at every corner; the block check ``comparator_ramp`` at
-       ff_hot. The hot, low-supply crossing run is not made yet.
+       tt, ss_cold and ff_hot, driven through the gain stage; ``make
+       crossings`` at the six crossings (R18).
    * - R3
      - Cinj and Cf move together over the MIM corners, so a trim in nominal
        injection units hid a threshold error of about 9 %.
@@ -211,3 +212,112 @@ their own line.
 The two largest lines come from devices kept small for speed (the comparator)
 and for noise (the mirror's induced gate noise), so the trim range carries
 them. The dispersion rows themselves wait for the model.
+
+The comparator line above was a hand estimate. Thirty-two fixed-seed samples
+of the comparator alone (``make comparator``, schematic) give 1.32, 1.25 and
+1.48 mV rms at tt, ss_cold and ff_hot, about 66 e. The static spread of the
+table above was measured on the first cut and was not run again for the
+present circuit. In the present circuit the trim DAC's units are 1.25 um2
+(section 3, R15) and the nominal channel trims to code 18 or 19, and the four
+fixed-seed samples of each corner in CI trimmed to codes 16 to 26.
+
+3. Review of the first cut
+==========================
+
+A review of the landed first cut read its netlists, benches and measurement
+code and ran short block simulations at the corners and crossings. Its
+findings continue the table. Each row names the run or test that now covers
+it. The runs are those of README.md, section 3, on the extracted core unless
+the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The nominal channel needed no trim, so a DAC with its reference cut
+       passed the calibration bench (975 e) and the trim-sign check.
+     - Hides a miss of the threshold row
+     - Project rows ``threshold_mismatch`` and ``function_mismatch`` in
+       signoff/geopixelfront.toml run four fixed-seed mismatch samples at
+       every corner, and each run prints its trim code (16 to 26 in CI). The
+       calibration bench finds the threshold by a seven-step bisection to
+       4.7 e instead of a 21-step staircase. ``trim_sign`` asks for 30 to 70 e
+       from code 15 to 16, and ``trim_bits`` holds each bit within 25 % of its
+       weight times the measured LSB.
+     - CI rows above; ``make test-trim``; the planted fault
+       ``dac_reference_cut`` (step of 0.005 e, caught).
+   * - R14
+     - Start-up was judged against its own final value, so a loop latched at
+       the rail passed.
+     - Startup row could not fail
+     - The startup bench solves the operating point from a known good state
+       (out near 0.3 V) and requires out to end within 1 mV of it and stay
+       there for 5 us. amp lies inside the extracted core, out is its
+       follower.
+     - Startup bench at every corner; ``tests/test_settling.py`` (a record
+       latched at the rail fails).
+   * - R15
+     - ENC reached 119.1 e at ff, 70 C, 1.08 V with wcs passives on the
+       schematic, 35 to 37 e of it from the trim DAC's unit sources, and the
+       crossings were not run.
+     - Breaks enc once extracted
+     - DAC unit sources of 0.25 um by 5 um (share 10 e at ff_hot), a quieter
+       feedback tail, and nine Cf units so the extracted Cf is 25 fF. The
+       unit current now matches to about 9 % (LSB of 35 to 46 e and MSB
+       within 13 e rms over eight samples at tt, ``trim_bits``).
+     - Noise bench at every corner (ENC 99.2, 92.9, 104.9 e extracted);
+       ``make crossings`` (worst 108.7 e extracted, ss, 70 C, 1.08 V, wcs)
+       and ``make crossings-schematic`` (worst 106.0 e).
+   * - R16
+     - A 1500 e hit one crossing after 16,000 e merged with it, and the slow
+       mirror's overshoot held the comparator input up to 571 e low for five
+       crossings.
+     - Contradicts the technique
+     - A return path that conducts only about 40 mV above baseline
+       (doc/failures.rst, sections 10 to 13) and a 250 fF mirror capacitor.
+       On the extracted core 20,000 e then 1500 e clears at tt and ff_hot but
+       not at ss_cold, where the return is too steep as the path releases
+       (section 21). Still open at ss_cold.
+     - ``clearing`` stretch row in CI; ``make clearing``; listed in
+       signoff/pending.
+   * - R17
+     - Sensor leakage moves the threshold by about 340 to 400 e/nA.
+     - Rows hold only at 1 nA
+     - No fix here; a leakage-compensation path is later work in the
+       specification. The coefficient is measured and reported.
+     - ``make leakage``: -422, -338 and -520 e/nA at tt, ss_cold and ff_hot
+       (extracted). Still open.
+   * - R18
+     - The comparator ramp check ran at 0.4 V, while the gain stage rests
+       at 0.33 to 0.36 V at ff_hot, where recovery took 25.31 ns.
+     - Case 1 margin at ff_hot
+     - The check drives the comparator through the gain stage and DAC at
+       each corner. Cascode wells on the tail, a minimum high clamp, no
+       second-stage cascode (doc/failures.rst, section 18).
+     - ``make test-blocks``: 13.2, 10.8 and 17.7 ns at tt, ss_cold and ff_hot
+       (schematic); 17.4 ns worst at the crossings.
+   * - R19
+     - MOS filter capacitors leaked at ff_hot, and the fold sink had 38 mV to
+       triode at ss, -20 C with bcs resistors.
+     - Power and headroom margin
+     - MIM filter capacitors of 0.7 pF, and a cascode gate from a diode of its
+       own branch instead of an rppd shift (doc/failures.rst, section 14).
+     - Operating points of the schematic at the corners and crossings: the
+       fold sink keeps 70 mV at ss_cold with either rppd corner.
+   * - R20
+     - Bench gaps: ideal injector load and sources, pulses counted only two
+       periods after case 1, stability without the channel's loads, DAC
+       noise under other.
+     - Figures off the real circuit
+     - The injector bench drives the channel's CSA through 1 kOhm sources
+       and measures against a 1000 e sensor charge. Pulses and hit bits are
+       counted to the end of the record. The stability bench carries the
+       channel's buffers and wire loads and the core's extracted wiring. The
+       DAC has its own ENC share.
+     - The benches themselves, in CI.

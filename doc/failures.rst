@@ -2,9 +2,9 @@
 geopixelfront design failures met
 =================================
 
-Each entry gives a failure seen in simulation while the first cut was built,
-its cause and its fix. All runs were made on the schematic, at the corner
-named.
+Each entry gives a failure seen in simulation or in the checks of the drawn
+core, its cause and its fix. Runs were made on the schematic at the corner
+named, unless the entry names the extracted core.
 
 1. Bias-line noise in the charge amplifier
 ==========================================
@@ -69,8 +69,8 @@ amplifier output was high. It gave a valid operating point with the output at
 vdda, which the operating-point solver found in the noise bench. Its drain
 was moved to vdda.
 
-8. Large hit not cleared in the next crossing
-=============================================
+8. Large hit not cleared in the next crossing (open at ss_cold)
+===============================================================
 
 A 16,000 e hit followed by 1500 e one crossing later gave one comparator pulse
 at tt, not two. At 8 nA the linear return of the amplifier was 0.13 mV/ns, so
@@ -80,8 +80,9 @@ comparator input below zero. The slow feedback mirror then overshot by about 17
 %, which held the comparator input 274 to 571 e below its baseline for
 crossings +2 to +6. The amplifier now has a return path for large signals that
 is off at rest (sections 10 to 13), a feedback tail of about 6.5 nA and a 250
-fF mirror capacitor. The clearing bench gives two pulses for 20,000 e followed
-by 1500 e at tt, ss_cold and ff_hot.
+fF mirror capacitor. On the schematic with ten Cf units the clearing bench gave
+two pulses for 20,000 e followed by 1500 e at tt, ss_cold and ff_hot. On the
+extracted core it still gives one at ss_cold (section 21).
 
 9. Fold-sink mirror ratio
 =========================
@@ -246,3 +247,29 @@ output pole. The rise since the change comes from the 60 nA low-clamp
 reference, which loads o1 near the threshold at ff_hot. A 30 nA reference gave
 1.21 and 1.27 mV at tt and ff_hot, but 11.3 and 12.9 ns of delay at tt and
 ss_cold. The trim range carries the spread (schematic).
+
+21. Large hits on the extracted core at ss_cold (open)
+======================================================
+
+With the drawn core in the channel, the largest first hit that is still
+followed by a counted 1500 e hit one crossing later is 20,156 e at tt,
+12,938 e at ss_cold and 31,156 e at ff_hot (``make clearing``, extracted
+core, bisection to 500 e from 4000 e). At ss_cold 16,000 e then 1500 e gives
+one pulse, with the comparator input 37 mV below its baseline 5 ns before the
+second hit. The return is too steep when the return path releases, and the
+gain stage differentiates it. Two things moved the schematic result of
+section 13: nine Cf units put 142 mV at amp for 20,000 e on the schematic
+(one pulse at ss_cold, -34.5 mV), and the extraction adds 5.5 fF of wiring on
+kf, which delays the release of the path. With the wiring of kf, amp and in
+added to the schematic, four changes were tried at 20,000 e (ss_cold and tt).
+A threshold current of 0.87 of the tail instead of 0.8 gave two pulses at
+both, but at ss_cold the first pulse lasted 330 ns and ended just at the
+second hit, which leaves no margin. An output mirror of one third instead of
+one half gave one pulse at both (-55 and -38 mV), a 1.5 um output device one
+pulse (-66 and -41 mV), and a 30 % smaller tail one pulse (-73 and -54 mV).
+Between a first pulse that is too long and a dip that is too deep the window
+is narrow at ss_cold, because the gain stage's output difference saturates
+near 430 mV for such hits and recovers slowly. The design of section 13 is
+kept. The clearing charge stands in signoff/pending with these figures, and a
+return that follows the gain stage's recovery, or a gain stage that does not
+saturate, is the next step.
