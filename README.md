@@ -229,14 +229,15 @@ comparator's ramp check drives it through the gain stage and DAC at code 16,
 so its inputs sit at the gain stage's own level, and the ramp falls at
 0.3 mV/ns at the comparator. Its delay for a 500 e step and its offset come
 from `make comparator` (32 fixed-seed samples), outside CI. All are
-schematic.
+schematic. The nominal trim bits at tt step by 41.5, 82.9, 165.9, 331.7 and
+663.4 e (`trim_bits` in CI), within 0.01 % of their binary weights.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | recovery on a 0.3 mV/ns falling input (ns) | at most 25 | 13.2 | 10.8 | 17.7 |
 | delay for a 500 e step (ns) | at most 10 (plan) | 9.0 | 11.0, missed | 6.8 |
 | random offset (mV rms) | at most 1 (plan) | 1.32, missed | 1.25, missed | 1.48, missed |
-| trim step from code 15 to 16 (e) | 30 to 70 | 45.5 | | |
+| trim step from code 15 to 16 (e) | 30 to 70 | 41.3 | | |
 
 The trim DAC's unit sources are 0.25 um by 5 um, because the induced gate
 noise of 1 um by 20 um units gave 35 to 37 e of the ENC. The cost is unit
