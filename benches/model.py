@@ -1,0 +1,61 @@
+# ============================================================================
+# model.py    Channel model of one mismatch sample, and its trim search
+# ============================================================================
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "src"))
+from geopixelfront.deck import deck_parameters  # noqa: E402
+from geopixelfront.model import MID_CODE  # noqa: E402
+from geopixelfront.modelfit import model_from_block_runs  # noqa: E402
+from geopixelfront.ngspice import signoff_inputs  # noqa: E402
+from geopixelfront.scurve import fit_scurve  # noqa: E402
+
+# many injections a step, as the model's search may afford
+INJECTIONS   = 256
+SCAN_POINTS  = 41
+SCAN_SPAN_E  = 600
+
+ROOT = os.getcwd()
+
+
+def main():
+    inputs = signoff_inputs()
+    folder = inputs["SIGNOFF_DIR"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    run = f"model bench, {corner}, " + (f"mismatch sample {seed}" if seed else "nominal")
+
+    # block runs, one netlist, one process
+    model, details = model_from_block_runs(folder, ROOT, corner, run)
+
+    # start-up search with noise, and a threshold scan at the code it found
+    calibration = deck_parameters(open(os.path.join(ROOT, "benches", "channel_run.inc")).read(), ["q_trim"])
+    charge = calibration["q_trim"]
+    rng = np.random.default_rng(int(seed or 0))
+    code = model.trim_search(charge, INJECTIONS, rng)
+    threshold = model.threshold(code)
+    charges = threshold + np.linspace(-SCAN_SPAN_E / 2, SCAN_SPAN_E / 2, SCAN_POINTS)
+    fit = fit_scurve(charges, model.scan(code, charges, INJECTIONS, rng), INJECTIONS)
+    model.to_json(os.path.join(folder, "model.json"), trim_code=code, calibration_charge_e=charge,
+                  injections=INJECTIONS, **details)
+
+    print(f"gain_uv_per_e = {model.gain_v_per_e * 1e6:.4f}")
+    print(f"peaking_ns = {model.peaking_ns:.1f}")
+    print(f"static_threshold_e = {model.static_threshold_e:.1f}")
+    print(f"dynamic_e = {model.dynamic_e:.1f}")
+    for bit, step in enumerate(model.bit_steps_e):
+        print(f"bit{bit}_e = {step:.2f}")
+    print(f"injector_e_per_mv = {model.injector_e_per_v * 1e-3:.3f}")
+    print(f"enc_e = {model.enc_e:.2f}")
+    print(f"threshold_before_e = {model.threshold(MID_CODE):.1f}")
+    print(f"trim_code = {code}")
+    print(f"threshold_after_e = {threshold:.1f}")
+    print(f"scurve_threshold_e = {fit.threshold_e:.1f}")
+    print(f"scurve_noise_e = {fit.noise_e:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,169 @@
+* ============================================================================
+* model_blocks.inc    Block runs of one channel for the model
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+* The trials step the injector one crossing at a time, as the start-up search
+* does, so the release charge of each trial cancels its slow CSA tail before
+* the next one.
+.param t_probe     = 0.3u
+.param q_probe     = 100
+.param t_reference = 0.6u
+.param t_inject1   = 1.2u
+.param t_inject2   = 2.1u
+.param t_search    = 3.3u
+.param step1       = 0.064
+.param step2       = 0.128
+.param q_reference = 1000
+.param step_low    = 0.006
+.param step_high   = 0.160
+.param trials      = 9
+.param spacing     = {3*period}
+.param t_end       = {t_search + trials*spacing}
+
+* ----------------------------------------------------------------------------
+* Channel, code set by sources
+* ----------------------------------------------------------------------------
+Xdut in comp strobe trim0 trim1 trim2 trim3 trim4 vref vth
++ ibias_csa ibias_gain ibias_dac ibias_comp ifeedback vhigh vlow vdda vddd 0 gpf_channel
+Ccomp_load  comp        0  5f
+
+Vtrim0      trim0_src   0  0
+Vtrim1      trim1_src   0  0
+Vtrim2      trim2_src   0  0
+Vtrim3      trim3_src   0  0
+Vtrim4      trim4_src   0  {vddd}
+Rtrim0      trim0_src   trim0  100
+Rtrim1      trim1_src   trim1  100
+Rtrim2      trim2_src   trim2  100
+Rtrim3      trim3_src   trim3  100
+Rtrim4      trim4_src   trim4  100
+
+* ----------------------------------------------------------------------------
+* Injector: two scale steps, then one trial every three crossings
+* ----------------------------------------------------------------------------
+Vstrobe     strobe_src  0  pwl(0 0 {t_inject1} 0 {t_inject1 + 1n} {vddd} {t_inject1 + period} {vddd}
++                             {t_inject1 + period + 1n} 0 {t_inject2} 0 {t_inject2 + 1n} {vddd}
++                             {t_inject2 + period} {vddd} {t_inject2 + period + 1n} 0)
+Vtrial      trial_src   strobe_src  pulse(0 {vddd} {t_search} 1n 1n {period - 2n} {spacing})
+Rstrobe     trial_src   strobe  100
+
+Vhigh       vhigh_src   0  {vhigh}
+Vscale      scale_step  0  pwl(0 {step1} {t_inject2 - 300n} {step1} {t_inject2 - 299n} {step2}
++                             {t_search - 300n} {step2} {t_search - 299n} 0)
+Vstep       trial_step  scale_step  dc 0
+Blow        vlow_src    0  v = {vhigh} - v(trial_step)
+
+* ----------------------------------------------------------------------------
+* Probe and reference charges from the sensor, 1.5 ns pulses
+* ----------------------------------------------------------------------------
+* The probe stays linear and below the threshold.
+Iprobe      in 0 pwl(0 0 {t_probe} 0 {t_probe + 0.5n} {q_probe*electron/1.5n}
++                    {t_probe + 1.5n} {q_probe*electron/1.5n} {t_probe + 2n} 0)
+Ireference  in 0 dc 0 ac 1 pwl(0 0 {t_reference} 0 {t_reference + 0.5n} {q_reference*electron/1.5n}
++                    {t_reference + 1.5n} {q_reference*electron/1.5n} {t_reference + 2n} 0)
+
+* values the control block reads
+.csparam t_probe   = {t_probe}
+.csparam q_probe   = {q_probe}
+.csparam t_reference = {t_reference}
+.csparam q_reference = {q_reference}
+.csparam t_search  = {t_search}
+.csparam spacing   = {spacing}
+.csparam period    = {period}
+.csparam trials    = {trials}
+.csparam t_end     = {t_end}
+.csparam step_low  = {step_low}
+.csparam step_high = {step_high}
+.csparam level     = {vddd/2}
+.csparam level_high = {vddd}
+.csparam vth_rest  = {vref + vth_offset}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.outp) v(xdut.outn) v(xdut.out) v(comp) v(strobe) v(vhigh) v(vlow)
+
+* ----------------------------------------------------------------------------
+* Transient: gain, injector scale and the threshold at code 16
+* ----------------------------------------------------------------------------
+* Steps of 2 ns at most resolve the 30 ns peaking; the charges are 1.5 ns
+* pulses at breakpoints. The bisection runs on the step in volts, from 6 to 160 mV (about 100 to
+* 2500 e), and the post script turns the steps into electrons.
+echo "t_probe = $&t_probe"
+echo "q_probe = $&q_probe"
+echo "t_reference = $&t_reference"
+echo "q_reference = $&q_reference"
+echo "t_search = $&t_search"
+echo "trials = $&trials"
+echo "spacing = $&spacing"
+echo "period = $&period"
+echo "vddd = $&level_high"
+let low = step_low
+let high = step_high
+let trial = 0
+stop when time = 0.1u
+tran 0.5n $&t_end 0 2n
+while trial < trials
+  let t_set = t_search + trial*spacing - period
+  stop when time = $&t_set
+  resume
+  if trial > 0
+    let t_from = t_search + (trial - 1)*spacing
+    let t_to = t_from + period
+    meas tran comp_peak max v(comp) from=$&t_from to=$&t_to
+    if comp_peak > level
+      let high = trial_volts
+    else
+      let low = trial_volts
+    end
+  end
+  let trial_volts = (low + high)/2
+  alter @vstep[dc] = trial_volts
+  let trial = trial + 1
+end
+resume
+wrdata model_tran.txt v(xdut.outp) v(xdut.outn) v(xdut.out) v(comp) v(strobe) v(vhigh) v(vlow)
+delete all
+alter @vstep[dc] = 0
+
+* ----------------------------------------------------------------------------
+* Noise at code 16
+* ----------------------------------------------------------------------------
+noise v(xdut.outp, xdut.outn) Ireference dec 20 1k 1G 1
+print noise2.onoise_total
+
+* ----------------------------------------------------------------------------
+* Resting comparator input at code 16 and with each bit flipped
+* ----------------------------------------------------------------------------
+op
+let rest16 = v(xdut.outp) - v(xdut.outn)
+echo "rest_code16_v = $&rest16"
+alter @vtrim4[dc] = 0
+op
+let rest = v(xdut.outp) - v(xdut.outn)
+echo "rest_code0_v = $&rest"
+alter @vtrim4[dc] = level_high
+foreach bit 0 1 2 3
+  alter @vtrim$bit[dc] = level_high
+  op
+  let rest = v(xdut.outp) - v(xdut.outn)
+  echo "rest_flip$bit = $&rest"
+  alter @vtrim$bit[dc] = 0
+end
+
+* ----------------------------------------------------------------------------
+* Static threshold at code 16: comparator flip against vth
+* ----------------------------------------------------------------------------
+let start = vth_rest - 0.04
+let stop = vth_rest + 0.001
+dc vvth $&start $&stop 0.0002
+let vd = v(xdut.outp) - v(xdut.outn)
+meas dc vth_flip when v(comp)=$&level cross=1
+meas dc vd_flip find vd at=$&vth_flip
+echo "static_flip_v = $&vd_flip"
+echo "static_vth_v = $&vth_flip"
+
+.endc

@@ -1,0 +1,81 @@
+# ============================================================================
+# ngspice.py    Decks of the command benches, run in batch mode
+# ============================================================================
+import os
+import re
+import subprocess
+
+# Lines that void a run; a measure that a search expects to fail is not among them
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+                    r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit",
+                    re.M | re.I)
+_FAILED_MEASURE = re.compile(r"meas\w*\s+\w+\s+\S+.*failed|error: measure", re.I)
+_VALUE = re.compile(r"^\s*(?:[a-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_inputs():
+    """Header, cell netlist and run folder that signoff gives a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {missing} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def channel_deck(title, root, extra_includes, body_file, parameters=()):
+    """A deck of the whole channel: models and cells from signoff, the kit's
+    standard cells, the channel and its bench supplies, then the bench body.
+    parameters are appended after the body's own, so they win."""
+    inputs = signoff_inputs()
+    includes = [inputs["SIGNOFF_HEADER"], inputs["SIGNOFF_NETLIST"],
+                os.path.join(inputs["PDK_ROOT"], STDCELLS),
+                os.path.join(root, "benches", "channel_params.inc"),
+                os.path.join(root, "blocks", "gpf_channel.sp"),
+                os.path.join(root, "benches", "channel_bench.inc"),
+                os.path.join(root, "benches", "channel_sensor.inc"),
+                *extra_includes]
+    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes]
+    with open(os.path.join(root, body_file)) as handle:
+        lines.append(handle.read())
+    lines += [f".param {name} = {value}" for name, value in parameters]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, deck, timeout_s=1800):
+    """Write and run a deck in batch mode in `folder`. Returns the log text;
+    any error line, a non-zero exit or a time-out raises SimulationError."""
+    path = os.path.join(folder, f"{name}.sp")
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from None
+    with open(log_path) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if _ERROR.search(line) and not _FAILED_MEASURE.search(line)]
+    if errors or done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {errors[:3]}; see {log_path}")
+    return text
+
+
+def printed_values(text):
+    """Every 'name = number' line of a log; a name printed again keeps its last value."""
+    return {name: float(value) for name, value in _VALUE.findall(text)}
+
+
+def printed(values, name):
+    if name not in values:
+        raise SimulationError(f"'{name}' was not printed")
+    return values[name]
