@@ -29,7 +29,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic signoff check pending clean
+.PHONY: all logic venv layout plot-layout test test-python test-logic logic-bench channel-model test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic signoff check pending clean
 
 all: logic venv layout build/plots/case1_tt.png
 
@@ -102,6 +102,16 @@ test-python: venv
 
 test-logic: $(TB_VVPS)
 	@status=0; for image in $(TB_VVPS); do $(VVP) -n $$image || status=1; done; exit $$status
+
+# trim search on the channel model and the reset test, as signoff runs them
+logic-bench:
+	$(PYTHON) tools/logic_bench.py
+
+# the channel model include of the logic bench, from the model's parameters at tt
+MODEL_JSON ?= tests/cases/model_tt_placeholder.json
+
+channel-model:
+	$(PYTHON) tools/logic_channel_model.py $(MODEL_JSON)
 
 # comparator on a falling ramp at each corner, and the trim steps at tt
 BLOCKS       := tests/blocks/blocks.toml

@@ -37,9 +37,11 @@ in `signoff/core.toml` (SIGNOFF PASS), and every bench of the channel in
 time-walk rows are judged on the extracted core as the specification states.
 Every transistor row is met at tt, ss_cold and ff_hot (section 3), including
 four fixed-seed mismatch samples of the trimmed threshold and of case 1 at
-each corner. The Python model, the model and agreement benches, the logic's
-own benches, the OpenROAD flow, two of the four planted faults and the
-datasheet are not built yet. A 20,000 e hit followed by 1500 e one crossing
+each corner. The logic passes its own testbench on a channel model and its
+reset test in Icarus (section 3.9), though the channel model still holds
+placeholder parameters. The Python model, the model and agreement benches,
+the OpenROAD flow, one of the four planted faults and the datasheet are not
+built yet. A 20,000 e hit followed by 1500 e one crossing
 later is not counted at ss_cold, and the comparator misses two budgets of the
 plan. Each of these stands in `signoff/pending`, which CI prints.
 
@@ -100,7 +102,9 @@ The table gives every row that has a bench.
 | phase_margin (deg), cdet 50 / 150 / 300 fF | at least 55 | 82.0 / 82.7 / 83.8 | 81.2 / 81.9 / 83.0 | 82.6 / 83.3 / 84.3 | schematic CSA with the core's extracted wiring, Tian's method |
 | power (uW) | at most 50 at tt | 47.8 | | | extracted core, idle transient |
 | startup: settling of out to 1 mV of its operating point (us) | at most 50 | 27.5 | 33.8 | 22.8 | extracted core, 1 us ramp |
-| dispersion, agreement, logic and flow rows | | not built | | | |
+| logic_bench: failed checks of the logic testbench | at most 0 | 0 | | | Icarus, channel model with placeholder parameters |
+| logic_reset: unknown outputs after reset | at most 0 | 0 | | | Icarus |
+| dispersion, agreement and flow rows | | not built | | | |
 
 The trimmed code was 19, 18 and 18 at tt, ss_cold and ff_hot, the injected
 charge per volt 17093, 18558 and 15655 e/V, and the signal at the comparator
@@ -248,6 +252,57 @@ stand in `signoff/pending`. The trim range carries the offset.
 
 `doc/plots/case1_tt.png` is a copy of the plot that `make` writes with
 `tools/plot_case1.py` from the hits bench at tt on the extracted core.
+
+### 3.9 Logic
+
+The logic testbench `tests/logic/gpf_logic_channel_tb.sv` runs gpf_logic
+against a behavioural channel. Each rising strobe edge injects the
+calibration charge plus Gaussian noise of the ENC (seeded `$dist_normal`),
+and the comparator gives a 60 ns pulse at the peaking time when that charge
+is above the threshold of the present trim code. The release gives no pulse.
+The channel parameters are included from `tests/logic/channel_model.svh`,
+which `tools/logic_channel_model.py` writes from a JSON file of the Python
+model's parameters at tt (`make channel-model MODEL_JSON=FILE`). Until the
+model run exists they are the placeholders of
+`tests/cases/model_tt_placeholder.json`: 900 e at code 16, the trim steps of
+section 3.8, a calibration charge of 1020 e, an ENC of 99 e and a peaking
+time of 30 ns. Every case adds a channel offset, and the search must end at
+the code of the model's own search on the same noise draws, with trim_done
+on schedule. Every comparator pulse must give one hit bit at the next
+crossing.
+
+The cases below run at INJECTIONS of 1, 3, 4 and 64 with SETTLE = 4.
+
+| Case | Offsets (e) | Code check |
+|---|---|---|
+| noiseless | -400, -150, +150, +400, +900 (code 0), -600 (code 31) | exact |
+| sensor hits in half of the crossings with strobe low | -150, +400 | exact |
+| sensor hits in half of the counted crossings | +400, -400 | exact, such a hit counts as an injection that hit |
+| inject_request toggled during the search | +150 | exact |
+| reset asserted during the third trial bit | -400, +400 | exact, on the schedule from the new release |
+| noise of the ENC | -150, +150, -400, -400 with sensor hits, -150 with a reset | exact, and within one code of the noiseless search at 64 injections |
+
+The reset test `tests/logic/gpf_logic_reset_tb.sv` samples hit, strobe, trim
+and trim_done at every clock edge through a whole search after each release
+of rst_n, at INJECTIONS 1 with SETTLE 256 and at INJECTIONS 64 with SETTLE 1.
+Reset is asserted at power-up, after the search and during the search. While
+rst_n is low, comp and inject_request may be unknown, and strobe, which
+follows inject_request in reset, is then not sampled. From each release both
+inputs are driven. `tools/logic_bench.py` (`make logic-bench`) compiles both
+testbenches with `iverilog -g2012 -Wall`, runs them and prints the two figures
+of the logic rows. The table gives them from `signoff sim
+signoff/geopixelfront.toml logic`.
+
+| Figure | Value |
+|---|---|
+| checks of the logic testbench | 30,452 |
+| failed checks (logic_bench) | 0 |
+| output samples of the reset test | 33,130 |
+| unknown output samples (logic_reset) | 0 |
+
+The planted fault `tests/faults/logic_majority.patch` keeps a trial bit when
+half of the injections hit instead of more than half. The logic testbench
+fails on it with 46 failed checks.
 The ENC is an estimate from .noise at the gain-stage output, divided by the
 peak of a 100 e transient in the same deck.
 
@@ -292,8 +347,8 @@ Each runs two or three simulations at a time.
 | layout/ | klayout.db script that draws gpf_core |
 | rtl/ | synthesisable logic |
 | benches/ | ngspice decks of the specification rows, their shared parts, post scripts and the d_cosim wrapper |
-| src/geopixelfront/ | measurement code: pulse counting, threshold from trials, settling, Tian's loop gain, ENC shares, sweeps, clearing and crossing tables |
-| tests/ | tests of the measurement code, the logic testbench, block checks outside the rows, the crossing configuration, and planted faults |
-| tools/ | plot scripts, and the scripts of the clearing search, leakage and crossing tables |
+| src/geopixelfront/ | measurement code: pulse counting, threshold from trials, settling, Tian's loop gain, ENC shares, sweeps, clearing and crossing tables, logic bench counts |
+| tests/ | tests of the measurement code, the logic testbenches, their channel model parameters, block checks outside the rows, the crossing configuration, and planted faults |
+| tools/ | plot scripts, the scripts of the clearing search, leakage and crossing tables, the logic bench and its channel model generator |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |
