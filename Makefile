@@ -29,7 +29,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic signoff check pending clean
+.PHONY: all logic venv layout plot-layout test test-python test-logic test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic flow signoff check pending clean
 
 all: logic venv layout build/plots/case1_tt.png
 
@@ -192,6 +192,14 @@ build/crossings/%.log:
 	$(SIGNOFF) sim $(CROSSINGS) $(*D) -j 1 --corner $(*F) $($(*D)_AT) --out build/crossings/$* > $@.part 2>&1 \
 	  || { cat $@.part; exit 1; }
 	mv $@.part $@
+
+# ----------------------------------------------------------------------------
+# Logic through the stock flow
+# ----------------------------------------------------------------------------
+
+# the same run as the bench flow of signoff/geopixelfront.toml
+flow:
+	$(PYTHON) flow/run.py
 
 # ----------------------------------------------------------------------------
 # Sign-off

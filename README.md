@@ -37,11 +37,13 @@ in `signoff/core.toml` (SIGNOFF PASS), and every bench of the channel in
 time-walk rows are judged on the extracted core as the specification states.
 Every transistor row is met at tt, ss_cold and ff_hot (section 3), including
 four fixed-seed mismatch samples of the trimmed threshold and of case 1 at
-each corner. The Python model, the model and agreement benches, the logic's
-own benches, the OpenROAD flow, two of the four planted faults and the
-datasheet are not built yet. A 20,000 e hit followed by 1500 e one crossing
-later is not counted at ss_cold, and the comparator misses two budgets of the
-plan. Each of these stands in `signoff/pending`, which CI prints.
+each corner. The logic goes through the kit's stock OpenROAD flow with no
+negative slack and no routing violation (section 3.9). The Python model, the
+model and agreement benches, the logic's own benches, two of the four planted
+faults and the datasheet are not built yet. A 20,000 e hit followed by
+1500 e one crossing later is not counted at ss_cold, and the comparator misses
+two budgets of the plan. Each of these stands in `signoff/pending`, which CI
+prints.
 
 ## 2. Blocks
 
@@ -100,7 +102,9 @@ The table gives every row that has a bench.
 | phase_margin (deg), cdet 50 / 150 / 300 fF | at least 55 | 82.0 / 82.7 / 83.8 | 81.2 / 81.9 / 83.0 | 82.6 / 83.3 / 84.3 | schematic CSA with the core's extracted wiring, Tian's method |
 | power (uW) | at most 50 at tt | 47.8 | | | extracted core, idle transient |
 | startup: settling of out to 1 mV of its operating point (us) | at most 50 | 27.5 | 33.8 | 22.8 | extracted core, 1 us ramp |
-| dispersion, agreement, logic and flow rows | | not built | | | |
+| flow_slack: worst setup or hold slack, slow and fast (ns) | at least 0 | 0.115 | | | routed logic, OpenSTA (section 3.9) |
+| flow_violations: routing and antenna violations | at most 0 | 0 | | | routed logic |
+| dispersion, agreement and logic rows | | not built | | | |
 
 The trimmed code was 19, 18 and 18 at tt, ss_cold and ff_hot, the injected
 charge per volt 17093, 18558 and 15655 e/V, and the signal at the comparator
@@ -251,14 +255,52 @@ stand in `signoff/pending`. The trim range carries the offset.
 The ENC is an estimate from .noise at the gain-stage output, divided by the
 peak of a 100 e transient in the same deck.
 
+### 3.9 Logic through the stock flow
+
+`make flow` runs `flow/run.py`, which CI runs as the bench `flow` of
+`signoff/geopixelfront.toml`. It takes `rtl/gpf_logic.sv` with its default
+parameters (INJECTIONS = 1, SETTLE = 256) through the kit's stock OpenROAD
+flow for ihp-sg13g2, from synthesis with the slang front end to the routed
+layout, in about one minute. The flow repairs the design at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a hold margin of
+0.1 ns. The SDC (`flow/gpf_logic.sdc`) puts the 307.7 ns crossing on clk,
+makes comp a clock of its own and derates cells and nets by 5 % early and
+late. Port delays take 30 % of the crossing on each side, counted from the
+clock's mean arrival at the registers. rst_n and the crossings between clk
+and comp are bounded to 3 ns with no hold check, because the reset
+synchronizer and the hit capture resolve them.
+
+`flow/report.tcl` then times the routed layout in OpenSTA at both corners
+with the same SDC. The flow's extraction is scaled by 1.12 at slow and 0.88
+at fast for capacitance, and power comes from the typical Liberty (1.2 V,
+25 C). The table gives the figures of that run on the routed layout.
+
+| Figure | Value |
+|---|---|
+| setup slack, slow / fast (ns) | 2.158 / 2.670 |
+| hold slack, slow / fast (ns) | 0.272 / 0.115 |
+| detailed-routing DRC and antenna violations | 0 |
+| cells, fill excluded | 148 (33 registers) |
+| cell area (um2) | 2756.1 |
+| dynamic power at typical (uW) | 7.33 |
+| leakage at typical (uW) | 0.054 |
+
+The worst setup slack lies on the 3 ns crossing bound. The path from
+inject_request to strobe keeps 122.7 ns and the register paths about 215 ns.
+The power assumes one comparator pulse in 100 crossings and static periphery
+inputs after the trim, so nearly all of it is the clock in its tree and at
+the registers. The kit's Liberty is made at 125 C and -40 C, outside the
+specification's -20 to 70 C, so both corners are pessimistic.
+
 ## 4. Setting up and running
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only
 its final line `SIGNOFF PASS` counts as signed off), ngspice 45 with the
 XSPICE code models and Icarus Verilog's `ivlng` library, Icarus Verilog
 (`iverilog`, `vvp`), KLayout (`klayout`, which draws the core with the kit's
-PCells), Magic and netgen (used by `signoff`), Python 3 with `venv`, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. The Python packages (numpy, scipy, matplotlib, pytest) are
+PCells), Magic and netgen (used by `signoff`), OpenROAD and Yosys with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with `venv`, and the IHP SG13G2
+PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed into `build/venv` from `requirements.txt`.
 
 Two commands set up and exercise a fresh machine:
@@ -295,5 +337,6 @@ Each runs two or three simulations at a time.
 | src/geopixelfront/ | measurement code: pulse counting, threshold from trials, settling, Tian's loop gain, ENC shares, sweeps, clearing and crossing tables |
 | tests/ | tests of the measurement code, the logic testbench, block checks outside the rows, the crossing configuration, and planted faults |
 | tools/ | plot scripts, and the scripts of the clearing search, leakage and crossing tables |
+| flow/ | stock-flow configuration, SDC and hooks of the logic, its run script and timing session |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |
