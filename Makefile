@@ -29,7 +29,7 @@ COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vv
 TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
-.PHONY: all logic venv layout plot-layout test test-python test-logic logic-bench channel-model test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic flow signoff check pending clean
+.PHONY: all logic venv layout plot-layout test test-python test-logic logic-bench channel-model test-blocks test-trim spread leakage clearing comparator crossings crossings-schematic flow model agreement plots signoff check pending clean
 
 all: logic venv layout build/plots/case1_tt.png
 
@@ -108,7 +108,7 @@ logic-bench:
 	$(PYTHON) tools/logic_bench.py
 
 # the channel model include of the logic bench, from the model's parameters at tt
-MODEL_JSON ?= tests/cases/model_tt_placeholder.json
+MODEL_JSON ?= tests/cases/model_tt.json
 
 channel-model:
 	$(PYTHON) tools/logic_channel_model.py $(MODEL_JSON)
@@ -210,6 +210,23 @@ build/crossings/%.log:
 # the same run as the bench flow of signoff/geopixelfront.toml
 flow:
 	$(PYTHON) flow/run.py
+
+# ----------------------------------------------------------------------------
+# Channel model, agreement and the datasheet's plots
+# ----------------------------------------------------------------------------
+
+# the model's 32 fixed-seed mismatch samples and its nominal run at tt
+model: venv layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 4 --out build/model
+
+agreement: venv layout
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/agreement
+
+# plots of the model from the run folders of a sign-off run, renewed by hand
+SPEC_RUN ?= build/signoff/geopixelfront/spec
+
+plots: venv
+	$(VPY) tools/plot_model.py $(SPEC_RUN) doc/plots
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -1,6 +1,7 @@
 # ============================================================================
 # model.py    Channel model of one mismatch sample, and its trim search
 # ============================================================================
+import json
 import os
 import sys
 
@@ -41,6 +42,15 @@ def main():
     fit = fit_scurve(charges, model.scan(code, charges, INJECTIONS, rng), INJECTIONS)
     model.to_json(os.path.join(folder, "model.json"), trim_code=code, calibration_charge_e=charge,
                   injections=INJECTIONS, **details)
+
+    # the parameters that the logic testbench's channel takes
+    view = {"corner": corner, "run": run, "charge_gain_uv_per_e": round(model.gain_v_per_e * 1e6, 4),
+            "peaking_ns": round(model.peaking_ns, 2), "threshold_code16_e": round(model.threshold(MID_CODE), 2),
+            "bit_steps_e": [round(float(step), 3) for step in model.bit_steps_e],
+            "injector_e_per_v": round(model.injector_e_per_v, 1), "enc_e": round(model.enc_e, 2),
+            "calibration_charge_e": charge}
+    with open(os.path.join(folder, "logic_view.json"), "w") as handle:
+        json.dump(view, handle, indent=2)
 
     print(f"gain_uv_per_e = {model.gain_v_per_e * 1e6:.4f}")
     print(f"peaking_ns = {model.peaking_ns:.1f}")

@@ -13,7 +13,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 TOOL = os.path.join(ROOT, "tools", "logic_channel_model.py")
-PLACEHOLDER = os.path.join(ROOT, "tests", "cases", "model_tt_placeholder.json")
+MODEL_TT = os.path.join(ROOT, "tests", "cases", "model_tt.json")
 COMMITTED = os.path.join(ROOT, "tests", "logic", "channel_model.svh")
 
 spec = importlib.util.spec_from_file_location("logic_channel_model", TOOL)
@@ -66,13 +66,13 @@ def test_first_lines_name_generator_source_and_run():
     assert "known run" in second
 
 
-def test_committed_include_matches_the_placeholder(tmp_path):
+def test_committed_include_matches_the_model_run(tmp_path):
     out = tmp_path / "channel_model.svh"
-    result = subprocess.run([sys.executable, TOOL, PLACEHOLDER, "--out", str(out)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, TOOL, MODEL_TT, "--out", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     with open(COMMITTED) as handle:
         assert out.read_text() == handle.read()
-    assert "placeholder" in out.read_text().splitlines()[1]
+    assert "model bench at tt" in out.read_text().splitlines()[1]
 
 
 @pytest.mark.parametrize("key", sorted(KNOWN))
