@@ -10,7 +10,8 @@ no part in it, and every fault they could show with a worked case is listed
 below with the project's fix. A later case on the trim range is entered as
 R12. A review of the first cut added R13 to R20 (section 3). The last column
 names the run that covers each row, and says plainly where no run covers it
-yet. The figures quoted here come from the runs named in README.md, section 3.
+yet. The figures quoted here come from the runs named in the datasheet
+(doc/datasheet.rst).
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,11 @@ yet. The figures quoted here come from the runs named in README.md, section 3.
      - Dispersion at risk
      - Offsets are referred at the gain-stage output. The trim unit is
        2.5 nA into 190 kOhm, about 46 e a code at typical.
-     - Not covered yet: the model bench (dispersion rows) is not built.
-       ``tests/blocks/offset.sp`` gives the static spread of samples.
+     - Model bench, 32 fixed-seed samples at tt (dispersion,
+       dispersion_before): 204.9 e rms before the trim and 16.4 e after, with
+       the LSB at 45.5 e and codes 11 to 28 used. The planted fault
+       ``dac_bits_swapped`` (trim3 and trim4 swapped at the DAC) moves the
+       model's bit steps and is caught by the row ``model_threshold``.
    * - R6
      - The matched gates on the CSA output add a 15 to 19 ns rise that the
        shaping budget left out.
@@ -77,7 +81,10 @@ yet. The figures quoted here come from the runs named in README.md, section 3.
        past the time-out.
      - Agreement cannot run
      - Bracketing, one session with alterparam, codes split over processes.
-     - Not covered yet: the agreement bench is not built.
+     - Agreement bench at tt: each code bracketed within +-80 e of the
+       model and bisected in five trials to 5 e, the codes split over four
+       ngspice processes of eight codes each, about 3 minutes in all
+       (``model_minutes`` and ``bisection_minutes`` in its log).
    * - R8
      - A plain current source makes no shot noise in .noise, and a 50 kOhm
        vth source added unbudgeted noise.
@@ -98,7 +105,11 @@ yet. The figures quoted here come from the runs named in README.md, section 3.
      - Agreement at risk
      - The model takes its gain and offset from transient runs that include
        the comparator.
-     - Not covered yet: the model is not built.
+     - Model bench: the gain, peaking and the threshold at code 16 come
+       from one transient with the comparator in place (bisection of injector
+       steps), and only the bit steps and the static offset from operating
+       points. The agreement row holds every code within 12.5 e of the
+       transistors at tt, including the end codes.
    * - R11
      - The follower and gain-stage noise were held in one budget line.
      - Narrows the enc margin
@@ -227,7 +238,7 @@ fixed-seed samples of each corner in CI trimmed to codes 16 to 26.
 A review of the landed first cut read its netlists, benches and measurement
 code and ran short block simulations at the corners and crossings. Its
 findings continue the table. Each row names the run or test that now covers
-it. The runs are those of README.md, section 3, on the extracted core unless
+it. The runs are those of the datasheet, on the extracted core unless
 the row says schematic.
 
 .. list-table::
@@ -251,7 +262,8 @@ the row says schematic.
        from code 15 to 16, and ``trim_bits`` holds each bit within 25 % of its
        weight times the measured LSB.
      - CI rows above; ``make test-trim``; the planted fault
-       ``dac_reference_cut`` (step of 0.005 e, caught).
+       ``dac_reference_cut`` (step of 0.025 e in the CI run of the
+       datasheet, caught).
    * - R14
      - Start-up was judged against its own final value, so a loop latched at
        the rail passed.

@@ -273,3 +273,18 @@ near 430 mV for such hits and recovers slowly. The design of section 13 is
 kept. The clearing charge stands in signoff/pending with these figures, and a
 return that follows the gain stage's recovery, or a gain stage that does not
 saturate, is the next step.
+
+22. First runs of the model bench
+=================================
+
+The first run of the model bench at tt (nominal, extracted core) printed a
+signal of 204 uV/e with a peaking time of 362 ns, and the model's search
+ended at code 31. The window that looked for the peak of the 100 e probe ran
+into the 1000 e reference charge 300 ns later. The window is now 200 ns, and
+the signal is 20.5 uV/e with a peaking time of 62.5 ns, as the noise bench
+gives. In the same run the noise analysis failed to find its operating point
+after the vth sweep, which had left the comparator switched, and each
+operating point after the transient raised errors from the transient's
+pending stop conditions. The deck now deletes the stop conditions after the
+transient and runs the noise analysis before the operating points and the
+sweep.

@@ -31,8 +31,9 @@ os.makedirs(output, exist_ok=True)
 # ----------------------------------------------------------------------------
 nominal_path = os.path.join(spec, "model", "tt", "model.json")
 nominal = ChannelModel.from_json(nominal_path)
+with open(nominal_path) as handle:
+    trimmed = json.load(handle)["trim_code"]
 rng = np.random.default_rng(SEED)
-trimmed = nominal.trim_search(1025.0, INJECTIONS, rng)
 figure, axis = plt.subplots(figsize=(6.5, 4))
 for code, colour in ((MID_CODE, "tab:blue"), (trimmed, "tab:red")):
     centre = nominal.threshold(code)

@@ -1,0 +1,975 @@
+=======================
+geopixelfront datasheet
+=======================
+
+1. Description
+==============
+
+geopixelfront is one readout channel of a hybrid pixel detector chip in IHP
+SG13G2. A 3D silicon sensor (150 fF, 1 nA leakage) is bump-bonded to its
+input, and the channel turns a charge above 1000 electrons into a hit bit
+that the chip periphery latches at every bunch crossing (307.7 ns). A
+folded-cascode charge-sensitive amplifier (CSA) with a PMOS input integrates
+the charge on 25 fF. Its DC feedback is a Krummenacher pair on a small tail
+current, so a hit returns to baseline at a constant current and the same pair
+absorbs the sensor leakage. A band-pass differential gain stage with rppd
+loads shapes the pulse, a continuous-time comparator decides, and a 5-bit
+current DAC in the gain-stage loads trims the threshold. At start-up the
+logic runs a successive-approximation search of the trim code with the
+on-pixel test-charge injector. Every analog block is a hand-written SPICE
+subcircuit on the kit's sg13_lv MOS, cap_cmim and rppd devices.
+
+::
+
+   vhigh vlow                 vref  vth                ibias_*, ifeedback
+     |    |                    |     |
+   +-------------+  strobe  +--------------------+      +----------------+      +---------------+
+   | gpf_injector|<---------| gpf_logic (SV)     | comp | gpf_comparator |<=====| gpf_gain_stage|
+   |  2.5 fF MIM |          | hit capture, SAR   |<-----| two stages     |<=====| band-pass     |
+   +------+------+          +--------------------+      +----------------+      +--+----+---+---+
+          |                   | hit    | trim[4:0]                                 ^    ^   ^
+          |                   v        +------------------> +--------------+ currents  |   |
+          |                periphery                        | gpf_trim_dac |------+----+   |
+          |                                                 +--------------+           out ref
+   sensor +== in ==+ gpf_csa: folded cascode, PMOS input, Cf 25 fF, Krummenacher,  ===+===+
+   150 fF, 1 nA    + main follower (out) and replica follower of vth (ref)
+
+The blocks are listed below, each one subcircuit in ``blocks/``, with its
+ports in order. gpf_core is drawn (section 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Function
+   * - gpf_csa
+     - in fb out ref vref vth ibias ifeedback vdda vssa
+     - CSA, Cf of nine MIM units, Krummenacher feedback and a large-signal
+       return path into fb, main and replica followers
+   * - gpf_injector
+     - out strobe vhigh vlow vddd vssa
+     - 2.5 fF MIM whose bottom plate moves from vhigh to vlow while strobe is
+       high
+   * - gpf_core
+     - in out ref vref vth ibias ifeedback strobe vhigh vlow vdda vddd vssa
+     - gpf_csa and gpf_injector with fb joined to in, drawn
+   * - gpf_gain_stage
+     - inp inn outp outn ibias vdda vssa
+     - PMOS pair, split tails, rppd and MIM degeneration, rppd loads
+   * - gpf_trim_dac
+     - outp outn trim0 trim1 trim2 trim3 trim4 ibias vdda vddd vssa
+     - 1, 2, 4, 8 and 16 units of 2.5 nA, a high bit steers into outn
+   * - gpf_comparator
+     - inp inn out ibias vdda vssa
+     - continuous-time comparator, out high when inp is above inn
+   * - gpf_channel
+     - in comp strobe trim0..trim4 vref vth ibias_csa ibias_gain ibias_dac
+       ibias_comp ifeedback vhigh vlow vdda vddd vssa
+     - the analog channel, with sg13g2_buf_1 cells at its digital pins
+   * - gpf_logic
+     - clk rst_n comp inject_request hit strobe trim[4:0] trim_done
+     - hit capture and start-up trim search (section 9)
+
+2. Operating conditions
+=======================
+
+The channel is specified for 1.08 to 1.32 V on vdda and vddd and for -20 to
+70 C. The bench supplies the references below, each through a real source
+impedance, and every reference current is drawn from vdda through the
+block's own diode, so the supply current counts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Value
+     - Source
+   * - ibias_csa, ibias_gain, ibias_comp
+     - 1 uA each, drawn out of the pin
+     - current source with 100 MOhm
+   * - ibias_dac
+     - 20 nA, drawn out of the pin
+     - current source with 10 GOhm
+   * - ifeedback
+     - 8 nA into the pin (about 6.5 nA in the feedback tail)
+     - current source with 10 GOhm
+   * - vref
+     - 0.60 V
+     - 1 kOhm
+   * - vth
+     - vref + 28 mV at every corner
+     - 1 kOhm
+   * - vhigh, vlow
+     - 0.45 V, and 0.45 V less the calibrated step
+     - 1 kOhm
+   * - clk
+     - 307.7 ns, 1 ns edges
+     - 100 Ohm
+
+The corners of sign-off are given below. The slow and fast corners of the
+passives are the kit's wcs and bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - rppd, cap_cmim
+   * - tt
+     - typical
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08
+     - -20
+     - wcs
+   * - ff_hot
+     - fast
+     - 1.32
+     - 70
+     - bcs
+
+3. Performance
+==============
+
+Unless a table says otherwise, the figures below come from the CI run of
+``.ci/run`` on a clean clone of the commit that added the model, agreement
+and flow benches (``signoff run signoff/geopixelfront.toml`` and ``signoff
+run signoff/core.toml``, both SIGNOFF PASS, 18 minutes in all). In that run
+every channel bench simulates the extracted core (Magic's netlist of
+``build/gds/gpf_core.gds``, capacitance only) with the gain stage, trim DAC,
+comparator and kit buffers as schematics, and the model takes its parameters
+from block runs of the same netlists. signoff labels these rows "schematic"
+because the other blocks are, and each run folder's ``cells.spice`` holds
+the extracted gpf_core. Transistor runs are noiseless, and thresholds are in
+true electrons, because each trimming bench first measures the injected
+charge per volt against a 1000 e sensor charge.
+
+3.1 Specification rows
+----------------------
+
+The table gives every row of the specification at every corner, with the
+netlist or model it comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - function_typ, function: case 1 hit bits latched
+     - exactly 2
+     - 2
+     - 2
+     - 2
+     - transistors, extracted core, logic in d_cosim
+   * - hits: case 1 comparator pulses
+     - exactly 2
+     - 2
+     - 2
+     - 2
+     - transistors, extracted core, logic in d_cosim
+   * - enc: ENC (e rms)
+     - at most 120
+     - 99.2
+     - 92.9
+     - 104.9
+     - extracted core, schematic gain stage, .noise
+   * - enc_stretch: ENC at typical (e rms)
+     - at most 80 (stretch)
+     - 99.2, missed
+     -
+     -
+     - extracted core, .noise
+   * - timewalk: comparator edge after 1500 e (ns)
+     - at most 150
+     - 41.5
+     - 39.5
+     - 41.5
+     - transistors, extracted core, after the trim
+   * - threshold: after the start-up trim (e)
+     - 940 to 1060
+     - 1025.8
+     - 983.6
+     - 997.7
+     - transistors, extracted core, bisection to 4.7 e
+   * - injector_cap (fF)
+     - reported
+     - 2.683
+     - 2.890
+     - 2.482
+     - transistors, extracted core, against a 1000 e sensor charge
+   * - dispersion: after the trim (e rms)
+     - at most 50
+     - 16.4
+     -
+     -
+     - model fed by 32 fixed-seed mismatch samples
+   * - dispersion_stretch (e rms)
+     - at most 30 (stretch)
+     - 16.4, met
+     -
+     -
+     - model, the same samples
+   * - dispersion_before: before the trim (e rms)
+     - reported
+     - 204.9
+     -
+     -
+     - model, the same samples at code 16
+   * - agreement: model against transistors, worst code (e)
+     - at most 40
+     - 12.5
+     -
+     -
+     - model and transistor bisection, nominal channel
+   * - phase_margin (deg), cdet 50 / 150 / 300 fF
+     - at least 55
+     - 82.0 / 82.7 / 83.8
+     - 81.2 / 81.9 / 83.0
+     - 82.6 / 83.3 / 84.3
+     - schematic CSA with the core's extracted wiring, Tian's method
+   * - power: idle, both supplies (uW)
+     - at most 50 at tt
+     - 47.8
+     -
+     -
+     - transistors, extracted core, idle transient
+   * - startup: out within 1 mV of its operating point (us)
+     - at most 50
+     - 27.5
+     - 33.8
+     - 22.8
+     - transistors, extracted core, 1 us ramp
+   * - logic_bench: failed checks
+     - at most 0
+     - 0
+     -
+     -
+     - Icarus, channel model at tt
+   * - logic_reset: unknown outputs after reset
+     - at most 0
+     - 0
+     -
+     -
+     - Icarus
+   * - flow_slack: worst setup or hold slack (ns)
+     - at least 0
+     - 0.115
+     -
+     -
+     - routed logic, OpenSTA at the slow and fast Liberty, 5 % derate
+   * - flow_violations: routing and antenna violations
+     - at most 0
+     - 0
+     -
+     -
+     - routed logic
+
+The trimmed code of the nominal channel was 19, 18 and 18, the injected charge per volt 17093, 18558 and 15655 e/V at tt, ss_cold and
+ff_hot. The ENC is an estimate from .noise at the gain-stage output, divided
+by the peak of a 100 e transient in the same deck.
+
+3.2 Rows of the project
+-----------------------
+
+The project adds rows of its own. The mismatch rows of the transistor
+channel run four fixed-seed mismatch samples at every corner, the model rows
+run the nominal channel or its 32 samples at tt, and every sample must hold.
+The clearing row is a stretch row and gates nothing. The core's own row is in
+``signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - threshold_mismatch: threshold after the trim, four samples (e)
+     - 940 to 1060
+     - 997.7 to 1021.1
+     - 993.0 to 1016.4
+     - 1021.1 to 1039.8
+   * - function_mismatch: case 1 hit bits, four samples
+     - exactly 2
+     - 2 in all four
+     - 2 in all four
+     - 2 in all four
+   * - model_threshold: model's trimmed threshold, nominal (e)
+     - 940 to 1060
+     - 1029.7 (code 19)
+     -
+     -
+   * - model_threshold_mismatch: the same, 32 samples (e)
+     - 940 to 1060
+     - 970.2 to 1028.1
+     -
+     -
+   * - scurve_noise: erf fit of the model's scan (e)
+     - at most 120
+     - 99.6
+     -
+     -
+   * - clearing: pulses for 20,000 e, then 1500 e one crossing later
+     - exactly 2 (stretch)
+     - 2
+     - 1, missed
+     - 2
+   * - core_gain (signoff/core.toml): CSA output per electron (uV/e)
+     - 5.45 to 7.37
+     - 6.07
+     - 5.67
+     - 6.53
+
+3.3 Threshold dispersion
+------------------------
+
+The model bench (``benches/model.py``) runs once for each of 32 fixed-seed
+mismatch samples at tt. Each run simulates the whole channel from signoff's
+netlists in one ngspice process, fits the model of section 3.4 to it, and
+runs the model's start-up search with 256 injections a step and Gaussian
+noise of the channel's own ENC. The threshold before the trim is that of
+code 16. The 32 samples spread by 204.9 e rms before the trim and 16.4 e rms
+after it, and every trimmed threshold lies between 970.2 and 1028.1 e. The
+search used codes 11 to 28, so the range of 0 to 31 keeps three codes at
+either end. The LSB of the samples was 39.9 to 51.0 e. The 32 runs took 33
+to 58 s each and 4.3 minutes of wall time in CI.
+
+.. image:: plots/dispersion_tt.png
+   :width: 80%
+
+3.4 Model of the channel
+------------------------
+
+The model (``src/geopixelfront/model.py``) describes one channel at one
+corner. A charge q gives a shaped pulse of height G q at the comparator
+input, peaking t_p after the charge. At code 16 the comparator input rests
+V_off below the level at which the comparator switches, and a high trim bit
+i lowers it by a further step V_i. The comparator needs Q_dyn more charge
+than the static level implies, because it must stay above that level long
+enough to switch. The threshold of code c is therefore::
+
+   Q_th(c) = (V_off + sum_i (b_i(c) - b_i(16)) V_i) / G + Q_dyn.
+
+The injector gives k V_step + Q_0 electrons for a step V_step, and the noise
+at the comparator input is the ENC. One injection at code c hits with the
+chance Phi((q - Q_th(c)) / ENC). The search tries the bits from the MSB and
+keeps a bit when more than half of its injections hit, with 1025 e, the
+calibration charge of the transistor benches.
+
+Every parameter is taken from a block run of the same netlist, at the same
+corner, in one ngspice process (``benches/model_blocks.inc``). A 100 e probe
+from the sensor gives G and t_p at the gain-stage output. A 1000 e sensor
+charge and injector steps of 64 and 128 mV give k and Q_0. A bisection of
+injector steps in nine trials, one every three crossings with the comparator
+deciding, gives the threshold at code 16 to 5 e, and with it Q_dyn. Operating
+points at code 16, with each bit flipped, give V_i, a sweep of vth to the
+comparator's switching point gives V_off, and .noise gives the ENC. The table
+gives the parameters of the nominal channel at tt from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Symbol
+     - tt, nominal
+   * - signal at the comparator input (uV/e)
+     - G
+     - 20.51
+   * - peaking time after the charge (ns)
+     - t_p
+     - 62.5
+   * - static threshold at code 16 (e)
+     - V_off / G
+     - 848.6
+   * - dynamic part of the threshold (e)
+     - Q_dyn
+     - 44.6
+   * - bit steps, bit 0 to bit 4 (e)
+     - V_i / G
+     - 45.5, 91.0, 182.0, 364.1, 728.2
+   * - injector scale (e/mV), intercept (e)
+     - k, Q_0
+     - 16.72, 30.8
+   * - ENC at the comparator input (e)
+     - ENC
+     - 99.0
+   * - threshold at code 16 (e)
+     - Q_th(16)
+     - 893.2
+   * - code found by the search, and its threshold (e)
+     -
+     - 19, 1029.7
+
+The injector scale of the model and that of the calibration bench (17.09 e/mV
+and 7.3 e) agree within 0.2 e at the 64 mV step, near the threshold, and
+differ by 1.1 % at 128 mV. The agreement bench (``benches/agreement.py``)
+fits the model to the nominal channel at tt and then finds the transistor
+threshold of each of the 32 codes by bisection of injector steps, bracketed
+within +-80 e of the model's prediction and stopped after five trials at
+5 e. The codes run in four ngspice processes of eight codes each, and each
+process loops its codes with alterparam and reset. Every code lay inside its
+bracket, and the worst difference was 12.5 e at code 9 (8.7 e rms). The
+model's fit took 0.6 minutes and the bisections 2.8 minutes in CI. The model
+takes its static steps from operating points but its threshold at code 16
+from the comparator's own decision. The codes near 16 agree within 2.5 e,
+and the difference grows to 12.5 e towards the ends of the range, where the
+pulse that just reaches the threshold is smaller or larger.
+
+.. image:: plots/agreement_tt.png
+   :width: 80%
+
+3.5 Noise
+---------
+
+The ENC row comes from .noise at the gain-stage differential output, from
+1 kHz to 1 GHz, divided by the peak of a 100 e transient in the same deck.
+The sensor's leakage is a bench diode, so its shot noise is counted. The
+noise bench prints the share of each device group. On the extracted core the
+devices of gpf_core are renamed, so the table comes from ``signoff sim
+signoff/geopixelfront.toml noise --schematic`` at each corner, where the ENC
+is 96.5, 90.7 and 101.7 e, 2.2 to 3.2 e below the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (e rms), schematic core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input device
+     - 48.3
+     - 44.2
+     - 52.0
+   * - feedback, mirror and return path
+     - 63.3
+     - 61.2
+     - 65.6
+   * - followers
+     - 22.3
+     - 20.8
+     - 23.2
+   * - rest of the amplifier and its bias
+     - 26.1
+     - 23.4
+     - 28.1
+   * - sensor leakage
+     - 22.0
+     - 21.7
+     - 22.1
+   * - gain stage
+     - 35.2
+     - 32.2
+     - 37.7
+   * - trim DAC
+     - 7.7
+     - 6.0
+     - 9.9
+   * - injector and other
+     - 4.1
+     - 4.0
+     - 4.5
+
+The model turns its ENC into threshold scans: the hit fraction of 256
+injections at each of 41 charges around the threshold. ``fit_scurve``
+(``src/geopixelfront/scurve.py``) fits an erf to a scan, weighting each point
+by its binomial variance, and returns the threshold and the noise. In the CI
+run the scan of the nominal channel at its trimmed code gave 1027.7 e and
+99.6 e (row scurve_noise), against 1029.7 e and 99.0 e in the model. The
+plot shows such scans at code 16 and at the trimmed code, made by
+``tools/plot_model.py`` from the model of that run with its own seed. The
+fit's tests use scans written by ``tools/make_scurve_cases.py`` in
+``tests/cases``: known curves at 700, 1000 and 1300 e with 30, 100 and
+150 e of noise, both edge polarities, and garbled scans that must fail.
+
+.. image:: plots/scurves_tt.png
+   :width: 80%
+
+3.6 Case 1
+----------
+
+The plot shows case 1 on the extracted core at tt after the start-up trim:
+4000 e, then 1500 e one crossing later, at the CSA follower, at the
+comparator input and as comparator pulses and latched hit bits. It is a copy
+of ``build/plots/case1_tt.png``, which ``make`` writes with
+``tools/plot_case1.py`` from the hits bench at tt.
+
+.. image:: plots/case1_tt.png
+   :width: 80%
+
+3.7 Power and area
+------------------
+
+The power row is the analog channel's idle power from a transient at tt,
+with both supplies and the reference currents counted. The logic's power comes
+from the stock flow's routed layout (section 9.2) at the typical Liberty and
+the 307.7 ns clock. The table gives both, and the area of the drawn core and
+of the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - analog channel, idle, tt (uW)
+     - 47.8
+     - transistors, extracted core (power row)
+   * - logic, dynamic, typical Liberty (uW)
+     - 7.33
+     - routed logic, OpenSTA, one comparator pulse in 100 crossings
+   * - logic, leakage, typical Liberty (uW)
+     - 0.054
+     - routed logic, OpenSTA
+   * - drawn core gpf_core (um2)
+     - 8352.5
+     - layout, signoff/core.toml
+   * - logic cells, fill excluded (um2)
+     - 2756.1 (148 cells, 33 registers)
+     - routed logic
+
+The logic's power is nearly all the clock in its tree and at the registers,
+because the comparator and the periphery inputs are quiet after the trim. The
+analog and logic power together exceed 50 uW; the specification's power row
+holds the analog channel's transient.
+4. Crossings of the corner ranges
+=================================
+
+The corners judge process, supply and temperature together. ``make
+crossings`` runs the shortest bench of each block once at the six crossings
+that the specification's ranges allow, with the extracted core, outside CI
+(tests/crossings/crossings.toml). The stability bench runs at cdet = 50 fF,
+and the comparator's recovery, delay and current come from its block
+benches, which use the schematic. The table gives the record of that target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ENC (e)
+     - Case 1 pulses / hits
+     - Start-up (us)
+     - Phase margin (deg)
+     - Comparator recovery (ns)
+     - Comparator delay (ns)
+     - Comparator current (uA)
+   * - ff, 70 C, 1.08 V, wcs
+     - 108.6
+     - 2 / 2
+     - 27.9
+     - 82.4
+     - 16.0
+     - 6.7
+     - 3.70
+   * - ff, 70 C, 1.08 V, bcs
+     - 105.9
+     - 2 / 2
+     - 25.1
+     - 83.2
+     - 16.3
+     - 6.7
+     - 3.71
+   * - ff, 70 C, 1.32 V, wcs
+     - 107.7
+     - 2 / 2
+     - 25.9
+     - 81.9
+     - 17.4
+     - 6.7
+     - 3.75
+   * - ss, -20 C, 1.08 V, bcs
+     - 89.9
+     - 2 / 2
+     - 29.6
+     - 81.8
+     - 10.4
+     - 11.4, over the 10 ns budget
+     - 3.55
+   * - ss, 70 C, 1.08 V, wcs
+     - 108.7
+     - 2 / 2
+     - 39.2
+     - 82.4
+     - 13.5
+     - 11.0, over the 10 ns budget
+     - 3.58
+   * - ff, -20 C, 1.32 V, wcs
+     - 92.2
+     - 2 / 2
+     - 24.1
+     - 81.0
+     - 13.1
+     - 7.4
+     - 3.71
+
+Every row holds at every crossing. The worst ENC is 108.7 e on the extracted
+core, 11.3 e inside the limit. With the schematic core (``make
+crossings-schematic``) the worst is 106.0 e.
+
+5. Large hits
+=============
+
+The constant-current feedback returns the amplifier on a ramp, and a
+large-signal return path, off at rest, takes over well above the baseline.
+``make clearing`` finds at each corner, by bisection to 500 e from 4000 e,
+the largest first hit that is still followed by a counted 1500 e hit one
+crossing later, and then runs 16,000 e followed by 1500 e two to six
+crossings later, all with the extracted core and outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest first hit that clears one crossing later (e)
+     - 20,156
+     - 12,938
+     - 31,156
+   * - 16,000 e, then 1500 e 2 to 6 crossings later
+     - counted at every gap
+     - counted at every gap
+     - counted at every gap
+   * - Lowest comparator input before the second hit, gaps 2 to 6 (mV)
+     - -4.1
+     - -11.9
+     - -3.5
+
+A minimum-ionising particle in the 3D sensor gives 16,000 to 20,000 e, so a
+20,000 e hit is cleared before the next crossing at tt and ff_hot but not at
+ss_cold. There the gain stage's output saturates near 430 mV and recovers too
+slowly (design failures, section 21). The stretch row ``clearing`` prints the
+case at every corner in CI.
+
+6. Sensor leakage
+=================
+
+The feedback absorbs the sensor's leakage, but it runs unbalanced by it, so
+the CSA baseline and the threshold move with the leakage. ``make leakage``
+trims the channel at 1 nA and then finds the threshold at 0.5 and 1.5 nA,
+with the extracted core, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leakage (nA)
+     - tt (e)
+     - ss_cold (e)
+     - ff_hot (e)
+   * - 0.5
+     - 1236.7
+     - 1152.3
+     - 1264.8
+   * - 1.0
+     - 1025.8
+     - 983.6
+     - 997.7
+   * - 1.5
+     - 814.8
+     - 814.8
+     - 744.5
+   * - Coefficient (e/nA)
+     - -422
+     - -338
+     - -520
+
+The threshold row therefore holds only at the leakage of the start-up trim. A
+leakage-compensation path is later work.
+
+7. Comparator and trim DAC
+==========================
+
+The comparator's ramp check (``make test-blocks``, in CI) drives it through
+the gain stage and DAC at code 16, so its inputs sit at the gain stage's own
+level, with a 0.3 mV/ns falling input. Its delay and offset come from ``make
+comparator`` (32 fixed-seed samples), outside CI. All are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Recovery on a 0.3 mV/ns falling input (ns)
+     - at most 25
+     - 13.2
+     - 10.8
+     - 17.7
+   * - Delay for a 500 e step (ns)
+     - at most 10 (plan)
+     - 9.0
+     - 11.0, missed
+     - 6.8
+   * - Random offset (mV rms)
+     - at most 1 (plan)
+     - 1.32, missed
+     - 1.25, missed
+     - 1.48, missed
+   * - Supply current (uA)
+     -
+     - 3.64
+     - 3.53
+     - 3.76
+
+The trim DAC steers 1, 2, 4, 8 and 16 units of 2.5 nA from 0.25 um by 5 um
+sources into the gain-stage loads. ``make test-trim`` (in CI, schematic core)
+holds one step from code 15 to 16 between 30 and 70 e and each bit within
+25 % of its binary weight times the measured LSB. The unit sources are small
+because the induced gate noise of 1 um by 20 um units gave 35 to 37 e of the
+ENC. The cost is unit matching: the 16-unit bit spreads by about 0.3 LSB
+over eight fixed-seed samples at tt. The trim range carries the comparator's
+offset.
+
+8. Drawn core
+=============
+
+gpf_core holds the CSA with its feedback and return path, both followers and
+the injector. ``layout/gpf_core.py`` draws it from the kit's PCells, placed
+one at a time and wired by explicit shapes. Cf (nine 2.5 fF units) and Cinj
+(one unit) are one MIM array with dummies around it, the Krummenacher pair is
+common-centroid and the followers are interdigitated. The input runs on its
+own shielded track. ``signoff run signoff/core.toml`` in CI gives zero DRC
+errors with the kit's KLayout deck and an LVS match, and the core measures
+8352.5 um2. The extraction brings Cf to 25.3 fF.
+
+.. image:: plots/gpf_core_layout.png
+   :width: 90%
+
+The figure was made by ``tools/plot_layout.py`` (``make plot-layout``) from
+``build/gds/gpf_core.gds``. The table gives the extracted wiring of the
+sensitive nets (``signoff extract signoff/core.toml gpf_core``, typical
+passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - in
+     - 14.6
+     - vssa 4.9, vdda 4.5, amp 2.7 (across Cf), fold 0.8
+   * - amp
+     - 49.8
+     - vssa 35.9 (Cf bottom plates), vref 3.3, in 2.7
+   * - out
+     - 7.6
+     - vdda 3.6, vssa 2.2, ref 1.0
+   * - kf
+     - 5.5
+     - vdda 2.0, vssa 1.1, kmir 0.8, kr 0.8
+
+9. Logic
+========
+
+gpf_logic (``rtl/gpf_logic.sv``) captures each rising comp edge into a hit
+bit at the next crossing and runs the start-up search. After reset it waits
+SETTLE crossings, then tries the trim bits from the MSB. Each trial bit is
+applied one crossing before its first injection, and one injection takes
+four crossings: strobe rises, the hit bit of the next crossing is counted,
+strobe falls, and two crossings let the release decay. A bit is kept when
+more than half of INJECTIONS injections gave a hit. The table lists its
+ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - bunch-crossing clock, 307.7 ns
+   * - rst_n
+     - in
+     - reset, asserted low, released through a two-flop synchronizer
+   * - comp
+     - in
+     - comparator output, asynchronous
+   * - inject_request
+     - in
+     - strobe request of the periphery, passed to strobe outside the search
+   * - hit
+     - out
+     - one bit for each comparator pulse, at the next crossing
+   * - strobe
+     - out
+     - injector strobe
+   * - trim[4:0]
+     - out
+     - trim code
+   * - trim_done
+     - out
+     - high once the search has ended
+
+9.1 Testbench and reset test
+----------------------------
+
+``tests/logic/gpf_logic_channel_tb.sv`` runs the logic against a behavioural
+channel whose threshold, trim steps, ENC, calibration charge and peaking
+time are those of the model at tt (``tests/logic/channel_model.svh``,
+written by ``tools/logic_channel_model.py`` from ``tests/cases/model_tt.json``,
+which holds the model bench's nominal run at tt). Each case adds a channel
+offset. The search must end at the code that the model's search gives on
+the same noise draws, with trim_done on schedule, and every comparator pulse
+must give one hit bit at the next crossing. The cases run at INJECTIONS of
+1, 3, 4 and 64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Offsets (e)
+     - Code check
+   * - Noiseless
+     - -400, -150, +150, +400, +900 (code 0), -600 (code 31)
+     - exact
+   * - Sensor hits between injections
+     - -150, +400
+     - exact
+   * - Sensor hits in the counted crossings
+     - +400, -400
+     - exact, such a hit counts as an injection that hit
+   * - inject_request toggled during the search
+     - +150
+     - exact
+   * - Reset during the third trial bit
+     - -400, +400
+     - exact, on the schedule from the new release
+   * - Noise of the ENC
+     - -150, +150, -400, +400 with sensor hits, -150 with a reset
+     - exact, and within one code of the noiseless search at 64 injections
+
+``tests/logic/gpf_logic_reset_tb.sv`` samples every output at every clock
+through a whole search after each release of rst_n. Reset is asserted at
+power-up, after the search and during it. comp and inject_request may be
+unknown while rst_n is low, and from each release both are driven.
+``tools/logic_bench.py`` compiles both with ``iverilog -g2012 -Wall``, runs
+them, and prints the figures of the rows logic_bench and logic_reset.
+
+9.2 Stock flow
+--------------
+
+``flow/run.py`` (``make flow``, and the bench ``flow`` in CI) takes the logic
+with its default parameters (INJECTIONS = 1, SETTLE = 256) through the kit's
+stock OpenROAD flow for ihp-sg13g2, from synthesis to the routed layout, in
+about one minute. The flow repairs the design at the kit's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty. ``flow/gpf_logic.sdc`` puts the
+crossing on clk, makes comp a clock of its own and derates cells and nets by
+5 % early and late. Port delays take 30 % of the crossing on each side. rst_n
+and the crossings between clk and comp are bounded to 3 ns with no hold
+check, because the reset synchronizer and the hit capture resolve them.
+OpenSTA then times the routed layout at both corners with the same SDC, and
+power comes from the typical Liberty (1.2 V, 25 C), with one comparator pulse
+in 100 crossings and static periphery inputs after the trim. The kit's
+Liberty is made at 125 C and -40 C, outside the specification's range, so
+both corners are pessimistic.
+
+9.3 Figures of the logic
+------------------------
+
+The table gives the figures of the CI run named in section 3: the logic
+bench and the reset test in Icarus, and the flow with OpenSTA on the routed
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - checks of the testbench at INJECTIONS 1, 3, 4 and 64
+     - 979, 1759, 2155 and 25,559
+   * - failed checks (logic_bench)
+     - 0
+   * - output samples of the reset test
+     - 33,130
+   * - unknown output samples (logic_reset)
+     - 0
+   * - setup slack, slow / fast (ns)
+     - 2.158 / 2.670
+   * - hold slack, slow / fast (ns)
+     - 0.272 / 0.115
+   * - detailed-routing DRC and antenna violations
+     - 0
+   * - cells, fill excluded
+     - 148 (33 registers)
+   * - cell area (um2)
+     - 2756.1
+   * - dynamic power at typical (uW)
+     - 7.33
+   * - leakage at typical (uW)
+     - 0.054
+   * - wall time of the flow bench (s)
+     - 89
+
+The worst setup slack lies on the 3 ns bound of the crossings between clk and
+comp. The planted fault ``tests/faults/logic_majority.patch`` keeps a trial
+bit when half of the injections hit instead of more than half, and the logic
+bench fails on it. The flow's own ``make lvs`` fails as installed and is not
+run.
+
+10. Planted faults
+==================
+
+Each planted fault is a patch that signoff applies to a copy of the project,
+and each was caught in the CI run of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - dac_reference_cut
+     - the trim DAC's reference pin renamed, so the DAC steers almost no
+       current
+     - ``make test-trim``: one LSB of 0.025 e against 30 to 70 e
+   * - dac_bits_swapped
+     - trim3 and trim4 swapped where the channel connects the DAC
+     - row model_threshold: the model's bit steps trade places and its search
+       ends at 843 e
+   * - core_cf_open
+     - one Cf unit of the drawn core left unconnected
+     - LVS of ``signoff/core.toml``
+   * - logic_majority
+     - the search keeps a bit when half of its injections hit
+     - row logic_bench: 48 failed checks
+
+11. Not run or not met
+======================
+
+The items below are open, and each stands in ``signoff/pending``, which CI
+prints.
+
+- A 20,000 e hit followed by 1500 e one crossing later gives one comparator
+  pulse at ss_cold (stretch row clearing, section 5). The largest first hit
+  that clears is 12,938 e there. The attempts are recorded in the design
+  failures (doc/failures.rst), sections 10 to 13 and 21.
+- The comparator's delay for a 500 e step is 11.0 ns at ss_cold and 11.3 ns
+  at ss, -20 C, 1.08 V with bcs passives, against the plan's 10 ns budget,
+  and its random offset is 1.25 to 1.48 mV rms against the plan's 1 mV. Both
+  are schematic figures of budgets, not rows. The trim range carries the
+  offset.
+- The ENC stretch goal of 80 e at tt is missed (99.2 e).
+
+The following were not run. The model, dispersion and agreement run at tt
+only, as the specification states them, so the model was not fitted at
+ss_cold or ff_hot. The comparator, gain stage and trim DAC have no layout,
+so only the core is extracted. ngspice has no periodic noise analysis, so
+the ENC of the clocked channel is an estimate from .noise. The leakage
+coefficient, the clearing charge and the crossings were recorded outside CI
+(sections 4 to 6) and are not rerun on each landing. The logic was run
+through the flow with its default parameters only.
