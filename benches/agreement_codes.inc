@@ -76,7 +76,8 @@ while index < length(codes)
   let trial = 0
   stop when time = 0.1u
   tran 0.5n $&t_end 0 2n
-  while trial < trials
+  * one pass more than trials, to judge the last trial before the end
+  while trial <= trials
     let t_set = t_search + trial*spacing - period
     stop when time = $&t_set
     resume
@@ -90,19 +91,13 @@ while index < length(codes)
         let low = trial_volts
       end
     end
-    let trial_volts = (low + high)/2
-    alter @vstep[dc] = trial_volts
+    if trial < trials
+      let trial_volts = (low + high)/2
+      alter @vstep[dc] = trial_volts
+    end
     let trial = trial + 1
   end
   resume
-  let t_from = t_search + (trials - 1)*spacing
-  let t_to = t_from + period
-  meas tran comp_peak max v(comp) from=$&t_from to=$&t_to
-  if comp_peak > level
-    let high = trial_volts
-  else
-    let low = trial_volts
-  end
   let code = codes[index]
   echo "code $&code low_volts $&low high_volts $&high"
   delete all
