@@ -7,17 +7,18 @@ import os
 import numpy as np
 
 from geopixelfront.deck import deck_parameters
+from geopixelfront.logic import parameter_default
 from geopixelfront.model import MID_CODE
 from geopixelfront.modelfit import model_from_block_runs
 from geopixelfront.ngspice import signoff_inputs
 from geopixelfront.scurve import fit_scurve
 
-# many injections a step, as the model's search may afford
-INJECTIONS   = 256
-SCAN_POINTS  = 41
-SCAN_SPAN_E  = 600
+SCAN_INJECTIONS = 256
+SCAN_POINTS     = 41
+SCAN_SPAN_E     = 600
 
 ROOT = os.getcwd()
+LOGIC = os.path.join(ROOT, "rtl", "gpf_logic.sv")
 
 
 def main():
@@ -30,16 +31,21 @@ def main():
     # block runs, one netlist, one process
     model, details = model_from_block_runs(folder, ROOT, corner, run)
 
-    # start-up search with noise, and a threshold scan at the code it found
+    # The search takes the injections a step of the logic that the flow
+    # routes, which is the RTL's default, with noise of the channel's ENC.
     calibration = deck_parameters(open(os.path.join(ROOT, "benches", "channel_run.inc")).read(), ["q_trim"])
     charge = calibration["q_trim"]
+    with open(LOGIC) as handle:
+        injections = parameter_default(handle.read(), "INJECTIONS")
     rng = np.random.default_rng(int(seed or 0))
-    code = model.trim_search(charge, INJECTIONS, rng)
+    code = model.trim_search(charge, injections, rng)
     threshold = model.threshold(code)
+
+    # threshold scan at the code found
     charges = threshold + np.linspace(-SCAN_SPAN_E / 2, SCAN_SPAN_E / 2, SCAN_POINTS)
-    fit = fit_scurve(charges, model.scan(code, charges, INJECTIONS, rng), INJECTIONS)
+    fit = fit_scurve(charges, model.scan(code, charges, SCAN_INJECTIONS, rng), SCAN_INJECTIONS)
     model.to_json(os.path.join(folder, "model.json"), trim_code=code, calibration_charge_e=charge,
-                  injections=INJECTIONS, **details)
+                  injections=injections, scan_injections=SCAN_INJECTIONS, **details)
 
     # the parameters that the logic testbench's channel takes
     view = {"corner": corner, "run": run, "charge_gain_uv_per_e": round(model.gain_v_per_e * 1e6, 4),
@@ -59,6 +65,7 @@ def main():
     print(f"injector_e_per_mv = {model.injector_e_per_v * 1e-3:.3f}")
     print(f"enc_e = {model.enc_e:.2f}")
     print(f"threshold_before_e = {model.threshold(MID_CODE):.1f}")
+    print(f"search_injections = {injections}")
     print(f"trim_code = {code}")
     print(f"threshold_after_e = {threshold:.1f}")
     print(f"scurve_threshold_e = {fit.threshold_e:.1f}")

@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.py    Counts printed by the logic testbenches
+# logic.py    Logic testbench counts and RTL parameter defaults
 # ============================================================================
 import re
 
@@ -23,3 +23,16 @@ def bench_counts(text, total, misses):
     if missed > checked:
         raise ValueError(f"{misses} = {missed} exceeds {total} = {checked}")
     return checked, missed
+
+
+def parameter_default(text, name):
+    """Default of one whole-number parameter in a SystemVerilog source, so that
+    a bench takes the value the flow routes instead of keeping its own."""
+    code = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    found = re.findall(rf"\bparameter\s+(?:int\s+)?{re.escape(name)}\s*=([^,;)]*)", code)
+    if len(found) != 1:
+        raise ValueError(f"{name}: expected one parameter default, found {len(found)}")
+    value = found[0].strip()
+    if not re.fullmatch(r"[0-9]+", value):
+        raise ValueError(f"{name}: not a whole-number default: {value!r}")
+    return int(value)
