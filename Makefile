@@ -26,7 +26,7 @@ COSIM_SETS := 1_s4
 COSIM_VVPS := $(foreach set,$(COSIM_SETS),build/logic/gpf_logic_cosim_i$(set).vvp)
 
 # testbench parameter sets, as INJECTIONS_sSETTLE
-TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256
+TB_SETS    := 1_s4 3_s4 4_s1 2_s0 64_s256 127_s256
 TB_VVPS    := $(foreach set,$(TB_SETS),build/logic/gpf_logic_tb_i$(set).vvp)
 
 .PHONY: all logic venv layout plot-layout test test-python test-logic logic-bench channel-model spread leakage clearing comparator crossings crossings-schematic flow model agreement plots signoff check pending clean

@@ -16,9 +16,10 @@ RTL = "rtl/gpf_logic.sv"
 CHANNEL_TB = "tests/logic/gpf_logic_channel_tb.sv"
 RESET_TB = "tests/logic/gpf_logic_reset_tb.sv"
 
-# (INJECTIONS, SETTLE) of each image
-CHANNEL_SETS = [(1, 4), (3, 4), (4, 4), (64, 4)]
-RESET_SETS = [(1, 256), (64, 1)]
+# (INJECTIONS, SETTLE) of each image. 127 and 256 are the defaults that the
+# flow routes, and one injection a step is the transistor benches' build.
+CHANNEL_SETS = [(1, 4), (3, 4), (4, 4), (64, 4), (127, 4)]
+RESET_SETS = [(1, 256), (64, 1), (127, 256)]
 RESET_RUNS = [[], ["+unknown_inputs"]]
 
 FIGURE_LINE = re.compile(r"^\s*\w+\s*=")

@@ -7,8 +7,6 @@
 module gpf_logic_operation_tb;
 
   localparam real        PERIOD      = 307.7;
-  localparam int         SETTLE      = 256;
-  localparam int         SEARCH      = 5 * 5;
   localparam int         TARGET      = 19;
   localparam logic [4:0] EXPECTED    = 5'd18;
   localparam int         WINDOW      = 2000;
@@ -73,6 +71,10 @@ module gpf_logic_operation_tb;
   initial begin
     string vcd;
     int    pulse_every;
+    int    injections;
+    int    settle;
+    int    schedule;
+    int    crossings;
     int    pulses;
     int    hits_before;
 
@@ -80,12 +82,25 @@ module gpf_logic_operation_tb;
     if (!$value$plusargs("pulse_every=%d", pulse_every) || pulse_every < 2)
       stop("no +pulse_every=CROSSINGS given");
 
+    // The routed netlist has no parameters, so the search length comes from
+    // the RTL defaults that the flow built.
+    if (!$value$plusargs("injections=%d", injections) || injections < 1)
+      stop("no +injections=N given");
+    if (!$value$plusargs("settle=%d", settle) || settle < 1)
+      stop("no +settle=CROSSINGS given");
+
+    // trim_done is due at the edge that ends the last trial's window
+    schedule = 2 + settle + 5 * (1 + 4 * injections);
     repeat (3) @(posedge clk);
     #100.0 rst_n = 1'b1;
-
-    repeat (SETTLE + SEARCH + 8) @(posedge clk);
-    #2.0;
-    if (trim_done !== 1'b1) stop("trim_done did not rise on schedule");
+    crossings = 0;
+    while (trim_done !== 1'b1 && crossings < schedule + 8) begin
+      @(posedge clk);
+      #2.0;
+      crossings++;
+    end
+    if (crossings != schedule) stop($sformatf("trim_done after %0d crossings, schedule %0d", crossings, schedule));
+    $display("trim_crossings = %0d", crossings);
     if (trim !== EXPECTED || trim_failed !== 1'b0) stop($sformatf("search ended at %0d, not %0d", trim, EXPECTED));
 
     // The window starts 10 ns after an edge and lasts a whole number of

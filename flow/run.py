@@ -10,11 +10,13 @@ import sys
 import time
 
 from geopixelfront import flow
+from geopixelfront.logic import parameter_default, printed_count
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 WORK = ROOT / "build" / "flow"
 CONFIG = ROOT / "flow" / "config.mk"
+LOGIC = ROOT / "rtl" / "gpf_logic.sv"
 
 # The kit's extraction rules are nominal only. Capacitance is scaled by the
 # spread of its max and min rule sets, as sign-off extracts its corners.
@@ -28,6 +30,7 @@ OPERATION_TB = ROOT / "flow" / "gpf_logic_operation_tb.sv"
 OPERATION_SCOPE = "gpf_logic_operation_tb/dut"
 CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 COMP_PULSE_EVERY = 100
+CROSSING_NS = 307.7
 
 
 def make(*targets, log=None):
@@ -46,7 +49,7 @@ def fail(message, log=None):
     sys.exit(1)
 
 
-def simulate_operation(netlist, folder):
+def simulate_operation(netlist, folder, defaults):
     """VCD of the routed netlist after its search, from Icarus on the kit's cell models."""
     models = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     cells = [models / name for name in CELL_MODELS]
@@ -69,13 +72,18 @@ def simulate_operation(netlist, folder):
 
     simulation_log = folder / "simulation.log"
     with open(simulation_log, "w") as handle:
-        status = subprocess.run(["vvp", "-n", str(image), f"+vcd={vcd}", f"+pulse_every={COMP_PULSE_EVERY}"],
+        status = subprocess.run(["vvp", "-n", str(image), f"+vcd={vcd}", f"+pulse_every={COMP_PULSE_EVERY}",
+                                 f"+injections={defaults['INJECTIONS']}", f"+settle={defaults['SETTLE']}"],
                                 cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     if status != 0 or not flow.operation_passed(simulation_log.read_text()):
         fail(f"the simulation of the routed netlist failed, see {simulation_log}", simulation_log)
     if not vcd.is_file() or vcd.stat().st_size == 0:
         fail(f"the simulation wrote no activity file {vcd}")
-    return vcd
+    try:
+        crossings = printed_count(simulation_log.read_text(), "trim_crossings")
+    except ValueError as error:
+        fail(f"{error}, see {simulation_log}", simulation_log)
+    return vcd, crossings
 
 
 def main():
@@ -84,6 +92,13 @@ def main():
     start = time.monotonic()
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
+
+    # The flow builds the logic with its default parameters.
+    try:
+        text = LOGIC.read_text()
+        defaults = {name: parameter_default(text, name) for name in ("INJECTIONS", "SETTLE")}
+    except (OSError, ValueError) as error:
+        fail(f"{LOGIC}: {error}")
 
     # Stock flow
     flow_log = WORK / "flow.log"
@@ -105,7 +120,7 @@ def main():
     violations = flow.route_violations((logs / "5_2_route.log").read_text())
 
     # Routed netlist in operation
-    vcd = simulate_operation(results / "6_final.v", WORK / "operation")
+    vcd, trim_crossings = simulate_operation(results / "6_final.v", WORK / "operation", defaults)
 
     # Parasitics at each corner
     sta = WORK / "sta"
@@ -132,6 +147,10 @@ def main():
     except ValueError as error:
         fail(f"{error}, see {timer_log}")
 
+    print(f"search_injections = {defaults['INJECTIONS']}")
+    print(f"settle_crossings = {defaults['SETTLE']}")
+    print(f"trim_crossings = {trim_crossings}")
+    print(f"trim_time_us = {trim_crossings * CROSSING_NS * 1e-3:.1f}")
     print(f"worst_slack_ns = {flow.worst_slack(figures):.4f}")
     for name in flow.SLACKS + flow.GATE_SLACKS:
         print(f"{name} = {figures[name]:.4f}")

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module gpf_logic #(
-  parameter int INJECTIONS = 1,
+  parameter int INJECTIONS = 127,
   parameter int SETTLE     = 256
 ) (
   input  logic       clk,
