@@ -139,8 +139,8 @@ passives are the kit's wcs and bcs.
 ==============
 
 Unless a table says otherwise, the figures below come from the CI run of
-``.ci/run`` on a clean clone of commit f115c80, with an empty HOME (``make
-check``, 18.5 minutes in all). In that run ``signoff run
+``.ci/run`` on a clean clone of commit f800704, with an empty HOME (``make
+check``, 16 minutes in all). In that run ``signoff run
 signoff/geopixelfront.toml`` ended in SIGNOFF OPEN with only the pending
 comparator_delay row open, and ``signoff run signoff/core.toml`` in SIGNOFF
 PASS. In that run
@@ -212,13 +212,13 @@ netlist or model it comes from.
      - transistors, extracted core, against a 1000 e sensor charge
    * - dispersion: after the trim (e rms)
      - at most 50
-     - 15.7
+     - 17.1
      -
      -
-     - model fed by 32 fixed-seed mismatch samples
+     - model fed by 32 fixed-seed mismatch samples, 127 injections a step
    * - dispersion_stretch (e rms)
      - at most 30 (stretch)
-     - 15.7, met
+     - 17.1, met
      -
      -
      - model, the same samples
@@ -266,7 +266,7 @@ netlist or model it comes from.
      - Icarus
    * - flow_slack: worst setup or hold slack (ns)
      - at least 0
-     - 0.125
+     - 0.123
      -
      -
      - routed logic, OpenSTA at the slow and fast Liberty, 5 % derate
@@ -281,19 +281,6 @@ The trimmed code of the nominal channel was 19, 18 and 18, and the injected
 charge per volt 17246, 18818 and 15713 e/V at tt, ss_cold and ff_hot. The
 ENC is an estimate from .noise at the gain-stage output, divided by the peak
 of a 100 e transient in the same deck.
-
-Against the previous CI run, three figures moved. The logic now holds code
-31 in reset, while the trimming benches measure the injection scale, and the
-benches now take the electron charge as 1.602176634e-19 C instead of
-1.602e-19 C. The scale's split between slope and intercept moved (at tt
-17246 e/V and -3.5 e against 17093 e/V and 7.3 e), while the charge of the
-64 mV step changed by 1 e. At ss_cold one trial of the threshold's
-bisection fell the other way, so the threshold reads 978.9 e instead of
-983.6 e, one step of the bisection's 4.7 e resolution, at the same trim code.
-The model now takes its resting levels from a transient and V_off from a
-ramp (section 3.4), which moved the dispersion after the trim from 16.4 to
-15.7 e rms. The logic's new clock gate and flag moved the worst slack of the
-routed logic from 0.115 to 0.125 ns.
 
 The startup bench first solves the channel's operating point from a known
 good state and gives no figure unless that point lies in the windows below.
@@ -338,10 +325,9 @@ run the nominal channel or its 32 samples at tt, and every sample must hold.
 The clearing and logic_power rows are stretch rows and gate nothing. The trim
 and comparator rows run on the extracted core. The goal power_with_logic adds
 the power row and logic_power, and must not exceed 50 uW. The core's own row
-is in ``signoff/core.toml``. With the changes named in section 3.1, the
-highest threshold of the mismatch samples moved by up to two steps of the
-bisection against the previous CI run (1021.1 to 1011.7 e at tt and 1039.8
-to 1035.2 e at ff_hot).
+is in ``signoff/core.toml``. The row search_injections reports the
+injections a step of the model's search, which the model bench reads from
+the default of ``rtl/gpf_logic.sv``, the build that the flow routes.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +354,12 @@ to 1035.2 e at ff_hot).
      -
    * - model_threshold_mismatch: the same, 32 samples (e)
      - 940 to 1060
-     - 970.0 to 1027.9
+     - 961.6 to 1033.6
+     -
+     -
+   * - search_injections: injections a step of the model's search
+     - reported
+     - 127
      -
      -
    * - scurve_noise: erf fit of the model's scan (e)
@@ -393,12 +384,12 @@ to 1035.2 e at ff_hot).
      -
    * - logic_power: routed logic in operation, typical Liberty (uW)
      - reported (stretch)
-     - 1.23
+     - 1.32
      -
      -
    * - power_with_logic (goal): power plus logic_power (uW)
      - at most 50
-     - 49.05
+     - 49.14
      -
      -
    * - comparator_recovery: on a 0.3 mV/ns falling input (ns)
@@ -428,14 +419,66 @@ to 1035.2 e at ff_hot).
 The model bench (``benches/model_bench.py``) runs once for each of 32 fixed-seed
 mismatch samples at tt. Each run simulates the whole channel from signoff's
 netlists in one ngspice process, fits the model of section 3.4 to it, and
-runs the model's start-up search with 256 injections a step and Gaussian
-noise of the channel's own ENC. The threshold before the trim is that of
-code 16. The 32 samples spread by 205.0 e rms before the trim and 15.7 e rms
-after it, and every trimmed threshold lies between 970.0 and 1027.9 e. The
-search used codes 11 to 28, so the range of 0 to 31 keeps three codes at
-either end. The LSB of the samples was 39.8 to 51.0 e. No run needed
-ngspice's transient fallback, and the 32 runs took about 4 minutes of wall
-time in CI.
+runs the model's start-up search with Gaussian noise of the channel's own
+ENC. The search takes the injections a step of the logic that the flow
+routes, which the bench reads from the default of ``rtl/gpf_logic.sv``
+(127). The threshold before the trim is that of code 16. The 32 samples
+spread by 205.0 e rms before the trim and 17.1 e rms after it, and every
+trimmed threshold lies between 961.6 and 1033.6 e. The search used codes 11
+to 27, so the range of 0 to 31 keeps four codes at either end. The LSB of
+the samples was 39.8 to 51.0 e. No run needed ngspice's transient fallback,
+and the 32 runs took about 4 minutes of wall time in CI.
+
+The channel's ENC (99 e at tt) is about twice its trim step, so each trim
+decision must average several injections. The table gives the model's
+dispersion after the trim against the injections a step, for the same 32
+samples. Each figure is taken over 3000 draws of the search noise, with the
+share of trimmed channels outside the threshold row's 940 to 1060 e, and the
+trim time from the release of reset to trim_done with SETTLE = 256. It was
+made by ``tools/search_injections.py`` from the model bench's run folders of
+the CI run, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injections a step
+     - Dispersion, mean (e rms)
+     - Dispersion, 95 % of draws below (e rms)
+     - Channels outside 940 to 1060 e
+     - Trim time (us)
+   * - 1
+     - 77.4
+     - 95.5
+     - 0.43
+     - 87.1
+   * - 15
+     - 31.6
+     - 38.5
+     - 0.065
+     - 173.2
+   * - 63
+     - 20.4
+     - 24.6
+     - 3.9e-3
+     - 468.6
+   * - 127
+     - 17.3
+     - 20.3
+     - 4.8e-4
+     - 862.5
+   * - 255
+     - 15.6
+     - 17.6
+     - 7.3e-5
+     - 1650.2
+
+The logic uses 127 injections a step. There the vote's own noise, about
+1.25 ENC / sqrt(127) or 11 e, is below the trim's quantisation of
+LSB / sqrt(12), 13 e, so the dispersion lies within 2 e of the 255-injection
+figure at half its trim time. Without noise the same samples give 13.2 e.
+The 7-bit injection and hit counters are full at 127, and an odd count
+leaves no tied vote. The transistor benches are noiseless and keep one
+injection a step through their own build of the logic.
 
 .. image:: plots/dispersion_tt.png
    :width: 80%
@@ -457,7 +500,8 @@ The injector gives k V_step + Q_0 electrons for a step V_step, and the noise
 at the comparator input is the ENC. One injection at code c hits with the
 chance Phi((q - Q_th(c)) / ENC). The search tries the bits from the MSB and
 keeps a bit when more than half of its injections hit, with 1025 e, the
-calibration charge of the transistor benches.
+calibration charge of the transistor benches, and 127 injections a step, as
+the routed logic.
 
 Every parameter is taken from a block run of the same netlist, at the same
 corner, in one ngspice process (``benches/model_blocks.inc``). A 100 e probe
@@ -507,10 +551,7 @@ gives the parameters of the nominal channel at tt from the CI run.
      -
      - 19, 1028.5
 
-The static threshold moved from 848.6 to 851.8 e and Q_dyn from 44.6 to
-40.2 e against the previous CI run, because V_off now comes from a slow ramp
-instead of a DC sweep in 0.2 mV steps. Their sum, the threshold at code 16,
-moved by 1.2 e. The injector scale of the model and that of the calibration
+The injector scale of the model and that of the calibration
 bench (17.25 e/mV and -3.5 e) agree within 0.2 e at the 64 mV step, near the
 threshold, and differ by 1.5 % at 128 mV.
 
@@ -646,28 +687,30 @@ their sum to the specification's 50 uW. The table gives both, and the areas.
      - 47.82
      - transistors, extracted core (power row)
    * - logic in operation, search clock stopped (uW)
-     - 1.23
+     - 1.32
      - routed logic, OpenSTA on the simulated activity (logic_power)
    * - channel with its logic (uW)
-     - 49.05
+     - 49.14
      - goal power_with_logic, at most 50
    * - logic in operation before the clock stop (uW)
      - 7.23
-     - the same procedure on the logic without the clock gate, outside CI
+     - the same procedure on the logic without the clock gate, one
+       injection a step, outside CI
    * - drawn core gpf_core (um2)
      - 8352.5
      - layout, signoff/core.toml
    * - logic cells, fill excluded (um2)
-     - 3391.1 (199 cells, 39 registers and the clock gate's latch)
+     - 4735.6 (290 cells, 52 registers and the clock gate's latch)
      - routed logic
 
 The logic's power is nearly all clock. Before the clock stop every register
 was clocked at every crossing after the trim. The figure before the stop was
 made once, outside CI, by the flow bench's procedure on the logic as it was
-before the clock gate and the trim_failed output (the output and the gate's
-timing report taken out of copies of the SDC, testbench and timing session),
-with the same clock tree of sg13g2_buf_1. After the stop only the hit capture,
-the clock gate and the tree to them toggle with the clock.
+before the clock gate and the trim_failed output, with one injection a step
+(the output and the gate's timing report taken out of copies of the SDC,
+testbench and timing session), with the same clock tree of sg13g2_buf_1.
+After the stop only the hit capture, the clock gate and the tree to them
+toggle with the clock.
 
 4. Crossings of the corner ranges
 =================================
@@ -975,6 +1018,27 @@ again.
      - out
      - with trim_done, high when the channel could not be trimmed
 
+The parameters of the routed logic are given below. With them trim_done
+rises 2803 crossings (862.5 us) after rst_n is released: two crossings for
+the reset synchronizer, SETTLE, and five trials of one crossing for the trial
+bit and four for each injection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Function
+   * - INJECTIONS
+     - 127
+     - injections a trim step, chosen from the model's dispersion (section
+       3.3). The transistor benches build the logic with 1, because they
+       are noiseless.
+   * - SETTLE
+     - 256
+     - crossings from the release of reset to the first trial bit, after the
+       reset synchronizer
+
 9.1 Testbench and reset test
 ----------------------------
 
@@ -986,7 +1050,7 @@ which holds the model bench's nominal run at tt). Each case adds a channel
 offset. The search must end at the code that the model's search gives on
 the same noise draws, with trim_done on schedule, and every comparator pulse
 must give one hit bit at the next crossing. The cases run at INJECTIONS of
-1, 3, 4 and 64.
+1, 3, 4, 64 and 127.
 
 .. list-table::
    :header-rows: 1
@@ -1011,7 +1075,8 @@ must give one hit bit at the next crossing. The cases run at INJECTIONS of
      - exact, on the schedule from the new release
    * - Noise of the ENC
      - -150, +150, -400, +400 with sensor hits, -150 with a reset
-     - exact, and within one code of the noiseless search at 64 injections
+     - exact, and within one code of the noiseless search at 64 and 127
+       injections
    * - Comparator stuck high, with and without inject_request
      - 0
      - code 31, flagged
@@ -1031,15 +1096,16 @@ Every case also checks trim_failed against the model's search.
 through a whole search after each release of rst_n, and checks that code 31
 is held in reset and during SETTLE. Reset is asserted at power-up, after the
 search and during it. comp and inject_request may be unknown while rst_n is
-low, and from each release both are driven. ``benches/logic_bench.py``
-compiles both with ``iverilog -g2012 -Wall``, runs
+low, and from each release both are driven. It runs with INJECTIONS and
+SETTLE of 1 and 256, 64 and 1, and 127 and 256, the routed build.
+``benches/logic_bench.py`` compiles both with ``iverilog -g2012 -Wall``, runs
 them, and prints the figures of the rows logic_bench and logic_reset.
 
 9.2 Stock flow
 --------------
 
 ``flow/run.py`` (``make flow``, and the bench ``flow`` in CI) takes the logic
-with its default parameters (INJECTIONS = 1, SETTLE = 256) through the kit's
+with its default parameters (INJECTIONS = 127, SETTLE = 256) through the kit's
 stock OpenROAD flow for ihp-sg13g2, from synthesis to the routed layout, in
 about one minute. The flow repairs the design at the kit's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty. ``flow/gpf_logic.sdc`` puts the
@@ -1057,8 +1123,12 @@ The logic's power in operation comes from a simulation of its activity. The
 flow bench simulates the routed netlist in Icarus with the kit's
 standard-cell models (``flow/gpf_logic_operation_tb.sv``, zero delays):
 reset, the search on a behavioural comparator, which must end at its known
-code, and then 2000 crossings after trim_done with the clock running and one
-comparator pulse in 100 crossings, dumped to a VCD. OpenSTA reads the dump
+code with trim_done on the schedule of section 9, and then 2000 crossings
+after trim_done with the clock running and one comparator pulse in 100
+crossings, dumped to a VCD. The routed netlist has no parameters, so the
+bench reads INJECTIONS and SETTLE from the defaults of ``rtl/gpf_logic.sv``
+and gives them to the simulation, which prints the crossings that the
+search took (``trim_crossings``). OpenSTA reads the dump
 onto the routed netlist with its typical parasitics and gives the power at
 the typical Liberty (1.2 V, 25 C). The bench fails when the simulation
 fails, the dump is missing, or an input or output pin is left without
@@ -1078,36 +1148,38 @@ layout.
 
    * - Figure
      - Value
-   * - checks of the testbench at INJECTIONS 1, 3, 4 and 64
-     - 1465, 2605, 3181 and 37,385
+   * - checks of the testbench at INJECTIONS 1, 3, 4, 64 and 127
+     - 1465, 2605, 3181, 37,385 and 73,289
    * - failed checks (logic_bench)
      - 0
    * - output samples of the reset test, and its checks of the code held in
        reset and during SETTLE
-     - 41,420 and 1590
+     - 113,205 and 3150
    * - unknown output samples (logic_reset)
      - 0
    * - setup slack, slow / fast (ns)
-     - 1.727 / 2.490
+     - 1.651 / 2.463
    * - hold slack, slow / fast (ns)
-     - 0.296 / 0.125
+     - 0.283 / 0.123
    * - clock-gate setup and hold slack, slow (ns)
-     - 152.8 and 0.815
+     - 152.7 and 0.905
    * - clock-gate setup and hold slack, fast (ns)
-     - 153.4 and 0.339
+     - 153.4 and 0.377
    * - detailed-routing DRC and antenna violations
      - 0
    * - cells, fill excluded
-     - 199 (39 registers and one latch)
+     - 290 (52 registers and one latch)
    * - cell area (um2)
-     - 3391.1
+     - 4735.6
    * - power in operation, activity from simulation, typical (uW)
-     - 1.23
+     - 1.32
    * - power from set toggle rates with the search clock running, typical
        (uW)
-     - 8.47 dynamic, 0.061 leakage
+     - 11.10 dynamic, 0.082 leakage
+   * - crossings from the release of rst_n to trim_done, routed netlist
+     - 2803 (862.5 us)
    * - wall time of the flow bench (s)
-     - 102
+     - 100
 
 The worst slack is the hold slack at the fast corner. The planted faults
 ``tests/faults/logic_majority.patch`` (a trial bit kept when half of the
@@ -1141,10 +1213,10 @@ and each was caught in the CI run of section 3.
      - LVS of ``signoff/core.toml``
    * - logic_majority
      - the search keeps a bit when half of its injections hit
-     - row logic_bench: 79 failed checks
+     - row logic_bench: 83 failed checks
    * - logic_edges_only
      - each trial decided on the comparator's edge only, not its level
-     - row logic_bench: 54 failed checks, in the stuck-high cases
+     - row logic_bench: 67 failed checks, in the stuck-high cases
 
 11. Not run or not met
 ======================
@@ -1181,7 +1253,11 @@ the ENC of the clocked channel is an estimate from .noise. The leakage
 coefficient, the clearing charge and the crossings were recorded outside CI
 (sections 4 to 6) and are not rerun on each landing, and ``make crossings``
 was not run for the present logic and benches. The logic was run through the
-flow with its default parameters only. trim_failed is bridged out of the
+flow with its default parameters only. The choice of 127 injections a step
+rests on the model, whose noise is white and independent from one injection
+to the next. No transistor run has noise, and the transistor benches search
+with one injection a step, so the product's search was run only in Icarus
+and in the model. trim_failed is bridged out of the
 logic in every transistor bench but is not recorded in any of them, so it
 was observed only in the Icarus testbenches. The netlist simulation behind
 the logic's power has zero delays. The comparator's offset bench

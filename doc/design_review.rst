@@ -8,8 +8,9 @@ geopixelfront design review
 The plan of the channel was reviewed before design work by reviewers who had
 no part in it, and every fault they could show with a worked case is listed
 below with the project's fix. A later case on the trim range is entered as
-R12. A review of the first cut added R13 to R20 (section 3), and a review of
-the channel as built added R21 to R31 (section 4). The last column
+R12. A review of the first cut added R13 to R20 (section 3), a review of
+the channel as built added R21 to R31 (section 4), and a review of the
+logic's search added R44 (section 5). The last column
 names the run that covers each row, and says plainly where no run covers it
 yet. The figures quoted here come from the runs named in the datasheet
 (doc/datasheet.rst).
@@ -461,3 +462,24 @@ cover it.
        included, and the start-up bench checks its reference operating point
        against windows.
      - CI print of signoff/pending; startup bench in CI.
+
+5. Review of the logic's search
+===============================
+
+The table gives the finding on the number of injections a trim step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The routed logic decided each trim bit on one injection while the
+       model used 256, so the dispersion row read 15.7 e, not 58.8 e.
+     - Binding row misjudged
+     - Model reads the routed default, now 127.
+     - dispersion in CI.

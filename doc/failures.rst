@@ -330,3 +330,19 @@ of tt, ss_cold and ff_hot at the same time. All three runs worked in the one
 folder build/flow, the run at ss_cold failed, and the goal power_with_logic
 found no figure. The row now names tt alone, as the locked flow rows do, and
 the next .ci/run passed with the flow bench run once.
+
+26. Trim dispersion with one injection a step
+=============================================
+
+The logic that the flow routed decided each trim bit on one injection, its
+default, while the dispersion row's model searched with 256 injections a
+step of its own. Once the model bench took the routed default from
+``rtl/gpf_logic.sv``, the row failed: 58.8 e rms against 50 e at tt, with 11
+of the 32 samples trimmed outside 940 to 1060 e (``make model``, model fitted
+to the extracted core with the schematic gain stage, DAC and comparator).
+The channel's ENC of 99 e is about twice the 45 e trim step, so the last
+single-injection decisions were close to coin tosses. The noiseless
+transistor benches could not show it. The default is now 127 injections a
+step, chosen from the model (datasheet, section 3.3), and ``make model``
+then gave 17.1 e rms with every sample between 961.6 and 1033.6 e. The transistor
+benches keep one injection a step through their own build of the logic.

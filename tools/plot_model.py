@@ -59,15 +59,20 @@ if len(samples) < 2:
     sys.exit(f"plot_model: fewer than two mismatch samples under {spec}/model")
 models = [ChannelModel.from_json(path) for path in samples]
 codes = []
+injections = set()
 for path in samples:
     with open(path) as handle:
-        codes.append(json.load(handle)["trim_code"])
+        record = json.load(handle)
+    codes.append(record["trim_code"])
+    injections.add(record["injections"])
+if len(injections) != 1:
+    sys.exit(f"plot_model: the samples' searches used {sorted(injections)} injections a step")
 before = np.array([model.threshold(MID_CODE) for model in models])
 after = np.array([model.threshold(code) for model, code in zip(models, codes)])
 figure, axis = plt.subplots(figsize=(6.5, 4))
 bins = np.arange(min(before.min(), after.min()) - 20, max(before.max(), after.max()) + 40, 20)
 axis.hist(before, bins=bins, alpha=0.6, label=f"before trim (code 16): sigma {np.std(before, ddof=1):.0f} e")
-axis.hist(after, bins=bins, alpha=0.8, label=f"after trim: sigma {np.std(after, ddof=1):.1f} e")
+axis.hist(after, bins=bins, alpha=0.8, label=f"after trim, {injections.pop()} injections a step: sigma {np.std(after, ddof=1):.1f} e")
 axis.set_xlabel("threshold (e)")
 axis.set_ylabel("channels")
 axis.set_title(f"Model threshold of {len(models)} fixed-seed mismatch samples, tt")

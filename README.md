@@ -75,7 +75,7 @@ Each runs two or three simulations at a time.
 | benches/ | ngspice decks and their shared parts, post scripts, the command benches (model, agreement, logic, clearing search), the d_cosim wrapper, and the block and crossing configurations |
 | src/geopixelfront/ | the channel model and its fit, the S-curve fit, and measurement code |
 | tests/ | tests of the measurement code and the model, the logic testbenches, test cases and planted faults |
-| tools/ | plot scripts and generators of test cases and of the logic's channel model |
+| tools/ | plot scripts, generators of test cases and of the logic's channel model, and the model's table of injections a trim step |
 | flow/ | stock-flow configuration, SDC and hooks of the logic, its run script, timing and power session |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures and the datasheet's plots |
