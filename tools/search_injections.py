@@ -5,20 +5,22 @@
 # SPEC_FOLDER is the spec folder of a signoff run holding model/tt_sample_*.
 import dataclasses
 import glob
+import json
 import os
 import sys
 
 import numpy as np
 
+from geopixelfront.logic import parameter_default
 from geopixelfront.model import ChannelModel
 
 INJECTIONS  = [1, 3, 15, 31, 63, 127, 255]
 DRAWS       = 3000
 SEED        = 2024
-CHARGE_E    = 1025.0
 WINDOW_E    = (940.0, 1060.0)
-SETTLE      = 256
 CROSSING_NS = 307.7
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 spec = sys.argv[1]
 paths = sorted(glob.glob(os.path.join(spec, "model", "tt_sample_*", "model.json")))
@@ -26,7 +28,19 @@ if len(paths) < 2:
     sys.exit(f"search_injections: fewer than two mismatch samples under {spec}/model")
 models = [ChannelModel.from_json(path) for path in paths]
 
-print(f"{len(models)} samples, {DRAWS} search draws each, seed {SEED}, calibration charge {CHARGE_E:g} e")
+# the samples' own calibration charge, and the routed logic's SETTLE
+charges = set()
+for path in paths:
+    with open(path) as handle:
+        charges.add(json.load(handle)["calibration_charge_e"])
+if len(charges) != 1:
+    sys.exit(f"search_injections: the samples were searched with charges {sorted(charges)}")
+CHARGE_E = charges.pop()
+with open(os.path.join(ROOT, "rtl", "gpf_logic.sv")) as handle:
+    SETTLE = parameter_default(handle.read(), "SETTLE")
+
+print(f"{len(models)} samples, {DRAWS} search draws each, seed {SEED}, calibration charge {CHARGE_E:g} e, "
+      f"SETTLE {SETTLE}")
 
 quiet = [dataclasses.replace(model, enc_e=0.0) for model in models]
 rng = np.random.default_rng(SEED)
