@@ -972,8 +972,10 @@ when it gave a comparator edge or when the comparator is still high at the
 edge that lowers strobe, which a two-flop synchronizer samples, so a
 comparator that sits high moves the search towards code 31. A bit is kept
 when more than half of INJECTIONS injections hit. In reset and while
-settling the logic holds code 31, the highest threshold, so the pixel stays
-quiet until it is trimmed. The table lists its ports.
+settling the logic holds code 31, the highest threshold. The comparator can
+still fire while the channel settles after power-up, and hit is not gated by
+trim_done, so the periphery ignores hit until trim_done is high. The table
+lists its ports.
 
 trim_failed rises with trim_done when the search ended at code 0 or 31, or
 when the comparator was high before a strobe of the trial that set the final

@@ -9,11 +9,11 @@ The plan of the channel was reviewed before design work by reviewers who had
 no part in it, and every fault they could show with a worked case is listed
 below with the project's fix. A later case on the trim range is entered as
 R12. A review of the first cut added R13 to R20 (section 3), a review of
-the channel as built added R21 to R31 (section 4), and a review of the
-logic's search added R44 (section 5). The last column
-names the run that covers each row, and says plainly where no run covers it
-yet. The figures quoted here come from the runs named in the datasheet
-(doc/datasheet.rst).
+the channel as built added R21 to R31 (section 4), a review of the
+logic's search added R44, and a later case of hits after power-up is
+entered as R50 (section 5). The last column names the run that covers each
+row, and says plainly where no run covers it yet. The figures quoted here
+come from the runs named in the datasheet (doc/datasheet.rst).
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +466,8 @@ cover it.
 5. Review of the logic's search
 ===============================
 
-The table gives the finding on the number of injections a trim step.
+The table gives the findings on the number of injections a trim step
+and on hits while the channel settles after power-up.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +484,9 @@ The table gives the finding on the number of injections a trim step.
      - Binding row misjudged
      - Model reads the routed default, now 127.
      - dispersion in CI.
+   * - R50
+     - After power-up the comparator fires during SETTLE at code 31 (extracted
+       core; tt, ss_cold, ss at 70 C), and hit is not gated by trim_done.
+     - Hits before the trim
+     - Datasheet section 9: ignore hit until trim_done.
+     - No CI run.
