@@ -417,7 +417,7 @@ cover it.
        the logic's power in operation to 50 uW.
      - Flow bench and goal in CI (datasheet, power and logic sections).
    * - R27
-     - Eleven devices of the CSA are longer than the kit model's 10 um, and
+     - Nine devices of the CSA are longer than the kit model's 10 um, and
        the slow mirror pair is drawn 36 um apart.
      - Figures that silicon need not reproduce
      - Open. Series stacks of 10 um at most, a netlist test, and a
